@@ -1,0 +1,40 @@
+mahsplitgate power sweep
+
+.include ../circuits/baluns.spice
+.include ../circuits/pa_top.spice
+
+.include pins.spice
+.include drive.spice
+
+.option num_threads=1 method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let pin = -24
+let gain_ref = 0
+let past = 0
+
+* one transient a point, 1 dB steps from 4 dB under the reference until 2 dB past compression
+while pin <= 10
+  alterparam pin_dbm = $&pin
+  reset
+  save v(RFOUT) i(Vsupply) i(Iref_bench) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n)
+  tran 5p 60n 0 5p
+  wrdata sweep_{$&pin}.txt v(RFOUT) i(Vsupply) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n)
+  meas tran vpp pp v(RFOUT) from=56n to=60n
+  let gain = 20*log10(vpp/2/sqrt(1e-3*100)) - pin
+  if pin = -20
+    let gain_ref = gain
+  end
+  if gain < gain_ref - 1
+    let past = past + 1
+  end
+  if past >= 2
+    break
+  end
+  let pin = pin + 1
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+* PA bias generator
+.subckt pa_bias IREF MODE vg_driver vg_ab vg_c VDD VSS
+
+* mirror IREF onto the PMOS rail
+XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 5 uA a finger, L = 8 um holds the copies within 1 % over Vds
+XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
+XMtail c_gate IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 50 uA for the follower, ratio not critical
+XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
+XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=100u l=2u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 20 units, 167 uA
+XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=145u l=2u ng=29 ad=28.3p as=28.3p pd=161.32u ps=161.32u ; 29 units, the 30th reaches vg_ab through the cascode reference
+XMsource_c c_drain mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
+XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
+
+* set the driver and AB gates
+XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 24 driver fingers, 167 uA for 2.0 mA
+XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 250 uA for 3.75 mA
+
+* hold the C replica drain at the vg_ab level
+* Below threshold the replica current moves about 6 % per 100 mV of drain voltage, so its drain is cascoded
+* to vg_ab (about 1.0 V, the level of the CS drains) instead of sitting at its own gate voltage.
+XMcascode_ref c_cascode c_cascode vg_ab VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of the cascode at equal current
+XMcascode c_drain c_cascode c_replica VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of its reference, so its source copies vg_ab
+XMreplica_c c_replica c_gate VSS VSS sg13_hv_nmos w=165u l=0.45u ng=33 ad=32.1p as=32.1p pd=182.84u ps=182.84u ; 33 C fingers at 8.33 uA, 0.05 uA/um
+
+* close the C loop through a follower
+* The follower drives the centre tap and c_drain carries the dominant pole. The phase margin stays
+* above 50 degrees at every corner with 10 to 20 pF on vg_c.
+XMfollower VDD c_drain c_gate VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 1 uA/um, near threshold for gm at low Vgs
+XCcompensation c_drain VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz at typical
+
+* select vg_c by MODE
+XMinvert_p mode_n MODE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; static inverter, small
+XMinvert_n mode_n MODE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
+XMselect_c vg_c MODE c_gate VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 400 ohm, which also isolates the load from the loop
+XMselect_ab vg_c mode_n vg_ab VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; no DC current, so vg_c equals vg_ab
+
+* shut the mirror when IREF stops
+* Without IREF the PMOS diode turns itself off only slowly and c_drain keeps its charge, which holds
+* the follower on into the vg_c clamp. A sense on the IREF pin pulls the mirror gate to VDD and
+* empties the C loop instead, which also gives the power-down state a defined operating point.
+XMsense ref_lost IREF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; several times the pull-up at the lowest IREF pin voltage
+XMpull_up ref_lost VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long and narrow, about 1 uA
+XMsense_invert_p ref_held ref_lost VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
+XMsense_invert_n ref_held ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
+XMshut mirror ref_held VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; lifts the mirror gate within tens of ns
+XMempty_drain c_drain ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties 1.2 pF within tens of ns
+XMempty_gate c_gate ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds c_gate at VSS in all-AB power-down
+
+* estimate wire loads
+Cw_IREF IREF VSS 5f
+Cw_MODE MODE VSS 5f
+Cw_vg_driver vg_driver VSS 5f
+Cw_vg_ab vg_ab VSS 5f
+Cw_vg_c vg_c VSS 5f
+Cw_VDD VDD VSS 10f
+Cw_mirror mirror VSS 5f
+Cw_c_drain c_drain VSS 3f
+Cw_c_cascode c_cascode VSS 3f
+Cw_c_replica c_replica VSS 3f
+Cw_c_gate c_gate VSS 3f
+Cw_mode_n mode_n VSS 2f
+Cw_ref_lost ref_lost VSS 3f
+Cw_ref_held ref_held VSS 3f
+
+.ends pa_bias

@@ -1,0 +1,39 @@
+* pa_driver neutralized cascode
+
+.subckt pa_driver in_p in_n out_p out_n VDD VSS
+
+* common-source pair, gate bias from the input balun tap
+* 144u/36f: 3 mA a side at 21 uA/um stays class A to 1.4 V on the output gates
+XMcs_p sd_p in_p VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+XMcs_n sd_n in_n VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
+
+* common-gate pair in isolated p-wells tied to source
+* 288u/72f: twice the CS width keeps its Vgs low, so the CS keeps headroom
+XMcg_p out_p gcg sd_p sd_p sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
+XMcg_n out_n gcg sd_n sd_n sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
+XIso_p sd_p ring VSS isolbox l=10u w=42u
+XIso_n sd_n ring VSS isolbox l=10u w=42u
+
+* cross-coupled neutralization of the CS Cgd
+XCn_p in_p sd_n cap_cmim w=4.9u l=4.9u
+XCn_n in_n sd_p cap_cmim w=4.9u l=4.9u
+
+* bias ladder: ring 0.9, cascode gate 0.7 of VDD
+* 4.5 kohm in all, under 1 kohm Thevenin at the gate for 0.7 mA
+XRl0 VDD ring VSS rppd w=2u l=3.2u
+XRl1 ring gcg VSS rppd w=2u l=6.6u
+XRl2 gcg VSS VSS rppd w=2u l=24u
+XCg gcg VSS cap_cmim w=40u l=40u
+XCr ring VSS cap_cmim w=20u l=20u
+
+* estimated wire loads
+Cw_in_p in_p VSS 10f
+Cw_in_n in_n VSS 10f
+Cw_sd_p sd_p VSS 10f
+Cw_sd_n sd_n VSS 10f
+Cw_out_p out_p VSS 20f
+Cw_out_n out_n VSS 20f
+Cw_gcg gcg VSS 5f
+Cw_ring ring VSS 5f
+
+.ends pa_driver

@@ -1,0 +1,310 @@
+"""Bench figures from the waveforms that the ngspice decks write."""
+
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import MeasurementError, power, stability, stress, sweep, waveform
+
+FREQ = 2.5e9
+WINDOW_CYCLES = 10
+SOURCE_OHMS = 50.0
+
+
+def run_dir():
+    path = os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else "")
+    if not path or not os.path.isdir(path):
+        raise MeasurementError(f"run folder not found: {path!r} (set SIGNOFF_DIR)")
+    return path
+
+
+def supply_volts():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasurementError("SIGNOFF_VDD is not set, so DC power is unknown")
+    return float(text)
+
+
+def emit(name, value, digits=4):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def db20(ratio):
+    return 20.0 * np.log10(abs(ratio))
+
+
+def differential(table, prefix, name):
+    return table[f"v({prefix}{name}_p)"] - table[f"v({prefix}{name}_n)"]
+
+
+def tone_point(table, pin_dbm, vdd):
+    """Settle check, then output power, DC power and PAE of one tone."""
+    t = table["time"]
+    vout = table["v(rfout)"]
+    isupply = -table["i(vsupply)"]
+    power.check_settled(t, vout, isupply, FREQ)
+    # the bench draws IREF from the same supply, so i(vsupply) holds it already
+    return power.point(t, vout, isupply, 0.0, vdd, pin_dbm, FREQ, WINDOW_CYCLES)
+
+
+def phasor(table, vector):
+    return waveform.phasor(table["time"], vector, FREQ, WINDOW_CYCLES)
+
+
+# tone
+
+def tone(folder):
+    vdd = supply_volts()
+    table = waveform.read_table(os.path.join(folder, "tone.txt"),
+                                required=("v(rfin)", "v(rfout)", "i(vsupply)"))
+    result = tone_point(table, -20.0, vdd)
+    emit("gain_db", result.gain_db)
+
+    # block voltage gains
+    rfin = phasor(table, table["v(rfin)"])
+    gates = phasor(table, differential(table, "xdut.", "in"))
+    drains = phasor(table, differential(table, "xdut.", "drv"))
+    segment_ab = phasor(table, differential(table, "xdut.", "ab"))
+    segment_c = phasor(table, differential(table, "xdut.", "c"))
+    outputs = phasor(table, differential(table, "xdut.", "out"))
+    rfout = phasor(table, table["v(rfout)"])
+    emit("input_balun_db", db20(gates / rfin))
+    emit("driver_db", db20(drains / gates))
+    emit("interstage_ab_db", db20(segment_ab / drains))
+    emit("interstage_c_db", db20(segment_c / drains))
+    emit("output_stage_db", db20(outputs / segment_ab))
+    emit("output_balun_db", db20(rfout / outputs))
+    emit("idc_ma", 1e3 * result.pdc_w / vdd)
+
+
+# S-parameters
+
+def sparam(folder):
+    network = stability.from_wrdata(os.path.join(folder, "sparam.txt"))
+    emit("s21_db", stability.s21_db(network, FREQ))
+    emit("mu_min", stability.mu_min(network, 0.1e9, 10e9))
+    emit("s11_max_db", stability.s11_max_db(network, 2.4e9, 2.6e9))
+    mu = stability.mu(network)
+    band = (network.f >= 0.1e9) & (network.f <= 10e9)
+    worst = network.f[band][np.argmin(mu[band])]
+    print(f"least mu at {worst / 1e9:.3f} GHz", flush=True)
+
+
+# power sweep
+
+POINT_NAME = re.compile(r"_(-?\d+(?:\.\d+)?)\.txt$")
+
+
+def sweep_files(folder, stem):
+    files = glob.glob(os.path.join(folder, f"{stem}_*.txt"))
+    points = []
+    for path in files:
+        match = POINT_NAME.search(os.path.basename(path))
+        if match:
+            points.append((float(match.group(1)), path))
+    if len(points) < 3:
+        raise MeasurementError(f"only {len(points)} sweep points named {stem}_PIN.txt in {folder}")
+    return sorted(points)
+
+
+def read_sweep(folder, stem, vdd):
+    pins, pouts, paes, tables = [], [], [], {}
+    for pin_dbm, path in sweep_files(folder, stem):
+        table = waveform.read_table(path, required=("v(rfout)", "i(vsupply)"), verbose=False)
+        result = tone_point(table, pin_dbm, vdd)
+        print(f"{stem}: pin {pin_dbm:6.1f} dBm  pout {result.pout_dbm:6.2f} dBm  "
+              f"gain {result.gain_db:6.2f} dB  PAE {result.pae_pct:5.1f} %", flush=True)
+        pins.append(pin_dbm)
+        pouts.append(result.pout_dbm)
+        paes.append(result.pae_pct)
+        tables[pin_dbm] = table
+    return sweep.Sweep(pins, pouts, paes), tables
+
+
+def nearest_table(tables, pin_dbm):
+    key = min(tables, key=lambda pin: abs(pin - pin_dbm))
+    return tables[key]
+
+
+def sweep_bench(folder):
+    vdd = supply_volts()
+    curve, tables = read_sweep(folder, "sweep", vdd)
+    emit("op1db_dbm", curve.op1db())
+    emit("pae_p1db_pct", curve.pae_p1db())
+    emit("pae_backoff_pct", curve.pae_backoff())
+
+    # gate swing and drain level at compression
+    table = nearest_table(tables, curve.ip1db())
+    t = table["time"]
+    gate_ab = abs(waveform.phasor(t, table["v(xdut.ab_p)"], FREQ, WINDOW_CYCLES))
+    gate_c = abs(waveform.phasor(t, table["v(xdut.c_p)"], FREQ, WINDOW_CYCLES))
+    drain_dc = waveform.mean(t, table["v(xdut.out_p)"], FREQ, WINDOW_CYCLES)
+    emit("gate_ab_amplitude_v", gate_ab)
+    emit("gate_c_amplitude_v", gate_c)
+    emit("drain_dc_v", drain_dc)
+    emit("drain_drop_mv", 1e3 * (vdd - drain_dc))
+
+
+# mode comparison
+
+def modes(folder):
+    vdd = supply_volts()
+    curves = {}
+    for mode, label in ((1, "segmented"), (0, "all_ab")):
+        network = stability.from_wrdata(os.path.join(folder, f"modes_sp_{mode}.txt"))
+        emit(f"s21_{label}_db", stability.s21_db(network, FREQ))
+        curve, _ = read_sweep(folder, f"modes_{mode}", vdd)
+        emit(f"op1db_{label}_dbm", curve.op1db())
+        emit(f"pae_backoff_{label}_pct", curve.pae_backoff())
+        curves[label] = curve
+    emit("pae_backoff_gain_pts", sweep.mode_benefit(curves["segmented"], curves["all_ab"]))
+
+
+# device voltages
+
+KIT_DEVICES = tuple(stress.KIT_TERMINALS)
+
+
+def stress_bench(folder):
+    raw = waveform.read_table(os.path.join(folder, "stress.txt"), verbose=False)
+    table = {"time": raw["time"]}
+    for name, vector in raw.items():
+        if name != "time" and "#" not in name and not name.startswith("v("):
+            table[f"v({name})"] = vector
+    devices = [device for device in stress.flatten(os.path.join(folder, "run.sp"))
+               if device.name.startswith("xdut.")]
+    vmax, name, pair = stress.worst_pair(devices, table, kinds=KIT_DEVICES)
+    scanned = {device.kind for device in devices if device.kind in KIT_DEVICES}
+    print(f"scanned {sum(device.kind in KIT_DEVICES for device in devices)} devices "
+          f"({', '.join(sorted(scanned))}) over {raw['time'][-1] - raw['time'][0]:.3g} s", flush=True)
+    print(f"worst device {name}, terminals {pair[0]}-{pair[1]}", flush=True)
+    emit("vmax_v", vmax)
+
+
+# quiescent current and leftover RF
+
+INNER_NODES = ("in_p", "in_n", "drv_p", "drv_n", "ab_p", "ab_n", "c_p", "c_n",
+               "out_p", "out_n", "xout.s1_p", "xout.s2_p", "xdrv.sd_p")
+
+
+def window(t, x, start, stop):
+    chosen = (t >= start) & (t <= stop)
+    if np.count_nonzero(chosen) < 10:
+        raise MeasurementError(f"fewer than 10 points between {start:.3g} and {stop:.3g} s")
+    return t[chosen], x[chosen]
+
+
+def ripple(t, x):
+    """Half the peak-to-peak of x after its straight-line trend is removed."""
+    slope, offset = np.polyfit(t - t[0], x, 1)
+    rest = x - (offset + slope * (t - t[0]))
+    return 0.5 * (rest.max() - rest.min())
+
+
+def idle(folder):
+    table = waveform.read_table(os.path.join(folder, "idle.txt"), required=("i(vsupply)",))
+    t = table["time"]
+    end = t[-1]
+    if end < 300e-9:
+        raise MeasurementError(f"idle record ends at {end:.3g} s, needs 300 ns")
+    current = -table["i(vsupply)"]
+    late = np.mean(window(t, current, end - 20e-9, end)[1])
+    early = np.mean(window(t, current, end - 60e-9, end - 40e-9)[1])
+    if abs(late - early) > 0.01 * abs(late):
+        raise MeasurementError(f"supply current still moving: {early * 1e3:.3f} to {late * 1e3:.3f} mA")
+    residual = 0.0
+    for node in INNER_NODES:
+        tw, xw = window(t, table[f"v(xdut.{node})"], end - 20e-9, end)
+        residual = max(residual, ripple(tw, xw))
+    emit("iq_ma", 1e3 * late)
+    emit("rf_residual_mv", 1e3 * residual)
+
+
+# power-down and enable
+
+def enable(folder):
+    table = waveform.read_table(os.path.join(folder, "enable.txt"),
+                                required=("i(vsupply)", "v(vdd)", "v(iref)", "v(en)"))
+    t = table["time"]
+    edge = 200e-9
+    off = (t > edge - 50e-9) & (t < edge - 1e-9)
+    if np.count_nonzero(off) < 10:
+        raise MeasurementError("too few points before the EN edge")
+    gates = ("vg_driver", "vg_ab", "vg_c")
+    emit("off_current_ua", 1e6 * np.mean(-table["i(vsupply)"][off]))
+    emit("gate_off_mv", 1e3 * max(np.max(np.abs(table[f"v(xdut.{gate})"][off])) for gate in gates))
+    emit("iref_headroom_v", np.min(table["v(vdd)"][off] - table["v(iref)"][off]))
+
+    # settling to 1 % after the edge
+    end = t[-1]
+    settle = 0.0
+    for gate in gates:
+        x = table[f"v(xdut.{gate})"]
+        final = np.mean(window(t, x, end - 100e-9, end)[1])
+        before = np.mean(window(t, x, end - 300e-9, end - 200e-9)[1])
+        if abs(final - before) > 0.002 * abs(final):
+            raise MeasurementError(f"{gate} still moving at the end: {before:.4f} to {final:.4f} V")
+        outside = np.nonzero((t > edge) & (np.abs(x - final) > 0.01 * abs(final)))[0]
+        last = t[outside[-1]] if outside.size else edge
+        settle = max(settle, last - edge)
+        print(f"{gate}: {final:.4f} V, within 1 % after {1e9 * (last - edge):.1f} ns", flush=True)
+    emit("settle_ns", 1e9 * settle)
+
+
+# ringing after kicks
+
+PAIRS = ("in", "drv", "ab", "c", "out", "xout.s1", "xout.s2", "xdrv.sd")
+KICKS_NS = (5.1, 25.2, 45.1)
+
+
+def kick(folder):
+    for mode, label in ((1, "segmented"), (0, "all_ab")):
+        table = waveform.read_table(os.path.join(folder, f"kick_{mode}.txt"))
+        t = table["time"]
+        worst = {"cm": 0.0, "dm": 0.0}
+        for pair in PAIRS:
+            p = table[f"v(xdut.{pair}_p)"]
+            n = table[f"v(xdut.{pair}_n)"]
+            for sense, x in (("cm", 0.5 * (p + n)), ("dm", p - n)):
+                for start in KICKS_NS:
+                    start *= 1e-9
+                    early = ripple(*window(t, x, start + 1e-9, start + 3e-9))
+                    late = ripple(*window(t, x, start + 15e-9, start + 17e-9))
+                    worst[sense] = max(worst[sense], late / (early + 1e-3))
+        emit(f"cm_ring_{label}", worst["cm"])
+        emit(f"dm_ring_{label}", worst["dm"])
+
+
+BENCHES = {
+    "tone": tone,
+    "sparam": sparam,
+    "sweep": sweep_bench,
+    "modes": modes,
+    "stress": stress_bench,
+    "idle": idle,
+    "enable": enable,
+    "kick": kick,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m mahsplitgate.benches {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        folder = argv[1] if len(argv) > 1 else run_dir()
+        BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

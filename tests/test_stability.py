@@ -1,0 +1,169 @@
+"""Stability factor and S-parameter reading"""
+
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+import skrf
+
+from mahsplitgate import MeasurementError
+from mahsplitgate.stability import from_wrdata, load, mu, mu_min, s11_max_db, s21_db
+
+Z0 = 50.0
+FREQUENCIES = np.linspace(0.05e9, 12e9, 60)
+
+# Output of ngspice-45 for cases/sp_unilateral.sp (wr_singlescale, wr_vecnames, numdgt=7).
+NGSPICE_SP_TABLE = (
+    " frequency      S_1_1          S_1_1          S_2_1          S_2_1          S_1_2          S_1_2          S_2_2          S_2_2         \n"
+    " 1.0000000e+09  2.7730449e-01 -2.6751803e-01 -2.0436872e+00  4.2802884e-01  0.0000000e+00  0.0000000e+00  6.0000000e-01  0.0000000e+00 \n"
+    " 2.0000000e+09  1.3430806e-01 -4.7513785e-01 -1.8148929e+00  7.6022056e-01  0.0000000e+00  0.0000000e+00  6.0000000e-01  0.0000000e+00 \n"
+    " 3.0000000e+09 -4.4057600e-02 -6.0063632e-01 -1.5295078e+00  9.6101812e-01  0.0000000e+00  0.0000000e+00  6.0000000e-01  0.0000000e+00 \n"
+)
+
+
+def network(s11, s21, s12, s22, frequencies=FREQUENCIES):
+    s = np.zeros((frequencies.size, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, z0=Z0)
+
+
+def pi_pad(loss_db):
+    """S-parameters of a matched resistive pi pad, from its ABCD matrix."""
+    k = 10 ** (loss_db / 20)
+    shunt = Z0 * (k + 1) / (k - 1)
+    series = Z0 * (k * k - 1) / (2 * k)
+    abcd = np.array([[1, 0], [1 / shunt, 1]]) @ np.array([[1, series], [0, 1]]) @ np.array([[1, 0], [1 / shunt, 1]])
+    (a, b), (c, d) = abcd
+    denominator = a + b / Z0 + c * Z0 + d
+    s11 = (a + b / Z0 - c * Z0 - d) / denominator
+    s21 = 2 / denominator
+    s12 = 2 * (a * d - b * c) / denominator
+    s22 = (-a + b / Z0 - c * Z0 + d) / denominator
+    return s11, s21, s12, s22
+
+
+def mu_by_hand(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def unilateral_s(f):
+    """S-parameters of cases/sp_unilateral.sp: 100 ohm || 1 pF input, 40 mS transconductance, 200 ohm output."""
+    z_in = 1 / (1 / 100 + 2j * math.pi * f * 1e-12)
+    s11 = (z_in - Z0) / (z_in + Z0)
+    s21 = -2 * 0.04 * (2 * z_in / (z_in + Z0)) * (200 * Z0 / (200 + Z0)) / 2
+    return s11, s21, 0.0, (200 - Z0) / (200 + Z0)
+
+
+# compute mu
+
+def test_pi_pad_mu_matches_formula():
+    s = pi_pad(3.0)
+    expected = mu_by_hand(*s)
+    value = mu_min(network(*s))
+    print(f"3 dB pad: S21 {20 * math.log10(abs(s[1])):.4f} dB, mu {value:.6f}, by hand {expected:.6f}")
+    assert value > 1
+    assert value == pytest.approx(expected, rel=1e-12)
+    assert value == pytest.approx(10 ** 0.3, rel=1e-9)
+
+
+def test_high_reflection_with_gain_is_unstable():
+    value = mu_min(network(0.9, 5.0, 0.2, 0.9))
+    print(f"S11 = S22 = 0.9, S21 = 5, S12 = 0.2: mu {value:.5f}")
+    assert value < 1
+    assert value == pytest.approx(0.19 / (abs(0.9 + 0.19 * 0.9) + 1.0), rel=1e-12)
+
+
+def test_mu_min_takes_the_least_point_in_band():
+    s11 = np.where(FREQUENCIES > 8e9, 0.9, 0.0)
+    data = network(s11, 0.5, 0.5, 0.0)
+    assert mu_min(data, 0.1e9, 7e9) == pytest.approx(4.0)
+    assert mu_min(data, 0.1e9, 10e9) == pytest.approx(mu(data)[-1])
+    assert mu_min(data) < 1
+
+
+def test_band_not_covered_raises():
+    data = network(*pi_pad(3.0))
+    with pytest.raises(MeasurementError, match="not covered"):
+        mu_min(data, 0.1e9, 20e9)
+    with pytest.raises(MeasurementError, match="not covered"):
+        mu_min(data, 0.01e9, 10e9)
+    with pytest.raises(MeasurementError, match="not covered"):
+        s21_db(data, 13e9)
+
+
+# read S-parameters
+
+def test_s21_and_s11_readings():
+    assert s21_db(network(*pi_pad(3.0)), 2.5e9) == pytest.approx(-3.0, abs=1e-9)
+    assert s11_max_db(network(0.9, 5.0, 0.2, 0.9), 2e9, 3e9) == pytest.approx(20 * math.log10(0.9), abs=1e-9)
+    rising = network(np.linspace(0.1, 0.5, FREQUENCIES.size), 0.5, 0.5, 0.0)
+    top = np.interp(3.3e9, FREQUENCIES, np.linspace(0.1, 0.5, FREQUENCIES.size))
+    assert s11_max_db(rising, 1e9, 3.3e9) == pytest.approx(20 * math.log10(top), abs=0.05)
+
+
+# read files
+
+def test_load_touchstone(tmp_path):
+    data = network(*pi_pad(6.0))
+    data.write_touchstone(str(tmp_path / "pad"))
+    loaded = load(tmp_path / "pad.s2p")
+    np.testing.assert_allclose(loaded.s, data.s, atol=1e-9)
+    assert s21_db(loaded, 1e9) == pytest.approx(-6.0, abs=1e-6)
+
+
+def test_load_errors(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        load(tmp_path / "absent.s2p")
+    (tmp_path / "bad.s2p").write_text("# GHz S RI R 50\n1.0 0.1 zero 0.5 0.0 0.5 0.0 0.1 0.0\n")
+    with pytest.raises(MeasurementError):
+        load(tmp_path / "bad.s2p")
+    one_port = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCIES, unit="hz"), s=np.full(FREQUENCIES.size, 0.2 + 0j), z0=Z0)
+    one_port.write_touchstone(str(tmp_path / "single"))
+    with pytest.raises(MeasurementError, match="2-port"):
+        load(tmp_path / "single.s1p")
+
+
+def check_unilateral(data):
+    assert list(data.f) == [1e9, 2e9, 3e9]
+    for index, f in enumerate(data.f):
+        s11, s21, s12, s22 = unilateral_s(f)
+        assert data.s[index, 0, 0] == pytest.approx(s11, abs=1e-6)
+        assert data.s[index, 1, 0] == pytest.approx(s21, abs=1e-6)
+        assert data.s[index, 0, 1] == pytest.approx(s12, abs=1e-6)
+        assert data.s[index, 1, 1] == pytest.approx(s22, abs=1e-6)
+
+
+def test_from_wrdata_reads_ngspice_sp_table(tmp_path):
+    path = tmp_path / "sp.txt"
+    path.write_text(NGSPICE_SP_TABLE)
+    data = from_wrdata(path)
+    check_unilateral(data)
+
+    # With S12 = 0, mu reduces to 1/|S22| and the port-1 form would give 1/|S11|.
+    np.testing.assert_allclose(mu(data), 1 / 0.6, rtol=1e-6)
+
+
+def test_from_wrdata_needs_complex_columns(tmp_path):
+    path = tmp_path / "real.txt"
+    path.write_text(
+        " frequency      S_1_1          S_2_1          S_1_2          S_2_2         \n"
+        " 1.0000000e+09  1.0000000e-01  5.0000000e-01  5.0000000e-01  1.0000000e-01 \n"
+    )
+    with pytest.raises(MeasurementError, match="real and imaginary"):
+        from_wrdata(path)
+    path.write_text(" frequency      S_1_1          S_1_1         \n 1.0000000e+09  1.0000000e-01  0.0000000e+00 \n")
+    with pytest.raises(MeasurementError, match="s_2_1"):
+        from_wrdata(path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_from_wrdata_on_live_ngspice_run(cases, tmp_path):
+    shutil.copy(cases / "sp_unilateral.sp", tmp_path)
+    run = subprocess.run(
+        ["ngspice", "-b", "sp_unilateral.sp"], cwd=tmp_path, capture_output=True, text=True, check=False
+    )
+    assert run.returncode == 0, run.stdout + run.stderr
+    check_unilateral(from_wrdata(tmp_path / "sp_unilateral.txt"))
