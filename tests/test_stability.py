@@ -159,8 +159,9 @@ def test_from_wrdata_needs_complex_columns(tmp_path):
         from_wrdata(path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_from_wrdata_on_live_ngspice_run(cases, tmp_path):
+    # a missing simulator fails here, it is never skipped
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
     shutil.copy(cases / "sp_unilateral.sp", tmp_path)
     run = subprocess.run(
         ["ngspice", "-b", "sp_unilateral.sp"], cwd=tmp_path, capture_output=True, text=True, check=False

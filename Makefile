@@ -1,0 +1,50 @@
+# mahsplitgate build and sign-off targets
+
+PYTHON ?= .venv/bin/python
+CORNER ?= tt
+BENCH ?= tone
+CONFIG := signoff/mahsplitgate.toml
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+.PHONY: all setup test check bench sweep signoff pending readme clean
+
+all: check
+
+# virtual environment with the measurement package
+setup: .venv/.done
+.venv/.done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet numpy scikit-rf matplotlib pytest
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+# one bench at one corner, e.g. make bench BENCH=sparam CORNER=ss_hot
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the power sweep at typical, printing OP1dB and PAE
+sweep: setup
+	signoff sim $(CONFIG) sweep --corner tt
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# the whole check: tests, every sign-off configuration, the pending list
+check: test
+	scripts/signoff_all.sh
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+pending:
+	@cat signoff/pending
+
+# results table of the README from the last run's values
+readme: setup
+	$(PYTHON) scripts/results_table.py build/signoff/mahsplitgate/spec/values.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was broken against concrete cases before the circuits were drawn,
+and a second reading of the plan added two more cases. Each line below gives
+the failing case, how much it matters, what was changed, and the bench or
+test that now shows it. Bench names are those of ``signoff/mahsplitgate.toml``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A 3 mA AB segment of 83 um gives 12 to 14 mS, so the CS gates need
+       1.6 to 2.4 V of swing at compression and the C gate sees 3.3 to 3.9 V
+       from gate to drain at 3.6 V.
+     - high
+     - CS of 150 um (AB) and 300 um (C) a side at 25 uA/um in the AB segment.
+     - ``tone`` prints ``gm_ab_ms``; ``sweep`` prints the gate amplitudes at
+       OP1dB; ``stress`` scans every CS terminal pair at 3.6 V.
+   * - The gain budget summed to 16.5 dB, and fixed mirror currents lose
+       about 1.3 dB a stage at 85 C.
+     - high
+     - Typical gain of 21 dB or more so that ss_hot keeps margin.
+     - ``sparam`` and ``tone`` at every corner; ``tone`` prints each block's
+       voltage gain.
+   * - The 1.0 V stack knee was a 27 C figure and grows 1.3 to 1.4 times at
+       85 C, which puts OP1dB at 13.9 to 14.8 dBm at ss_hot.
+     - high
+     - CG1 and CG2 are 600 um each, four times the AB segment, and their gate
+       taps were raised so the CS stays out of triode at the current peak.
+     - ``sweep`` at ss_hot prints OP1dB and the gate swing.
+   * - With rings tied to their own drains, CG2's ring sits up to 6.2 V above
+       the substrate, and a scan of MOS, MIM and resistors alone misses it.
+     - high
+     - Every isolated well has an isolbox in the schematic, all rings sit at
+       0.9 VDD on a decoupled ladder tap, and CG2 takes the largest share of
+       the swing.
+     - ``stress`` scans MOS, MIM, resistors and isolboxes; a pytest shows the
+       scan covers every device type.
+   * - A C gate fed through a coupling capacitor and a bias resistor settles
+       over 27 to 55 cycles, and a two-cycle settling test accepts it.
+     - high
+     - Segment gates take bias from the interstage centre taps (10 pF each),
+       CG gates from ladders of about 1 kohm, and settling compares windows
+       45 cycles apart.
+     - pytest on a tone drifting 0.4 dB with a 45-cycle time constant; every
+       sweep point must pass the same settling check.
+   * - A Q = 10 series resistor in the output balun carries the drain current
+       and drops the drains 0.1 to 0.23 V.
+     - medium
+     - The loss resistor of each winding is bypassed at DC by a parallel
+       inductor, so the DC drop is zero.
+     - ``sweep`` prints ``drain_drop_mv``, a project row of at most 50 mV.
+   * - The C segment detunes the interstage in all-AB mode, so comparing each
+       mode at its own back-off point swings the result by more than 2
+       points.
+     - medium
+     - The benefit is taken at one output power, the segmented OP1dB less
+       6 dB, and the interstage is tuned for segmented mode.
+     - pytest with identical PAE curves 1.5 dB apart in OP1dB gives 0 points;
+       ``modes`` prints S21 and OP1dB in both modes.
+   * - A series switch that opens IREF in power-down leaves the bench current
+       no path and drives the pin above VDD.
+     - medium
+     - Power-down steers IREF to VSS and clamps the three gate nodes.
+     - ``enable`` rows ``off_current``, ``gates_off``, ``iref_pin`` and
+       ``enable_settling``.
+   * - A model bench compared at all four corners, with fault reruns
+       uncounted, overruns the CI time.
+     - medium
+     - The model compares with the transistors at typical only.
+     - Not built yet; listed in ``signoff/pending`` as ``model_bench``.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Cross-coupled capacitors add to Cgd in common mode, and a common-mode
+       oscillation cancels at RFIN and RFOUT, so neither mu nor the tone
+       benches would see it.
+     - high
+     - No oscillation was found. A kick bench steps the supply, pulses the
+       input and steps IREF in both MODE states, and the idle bench reports
+       any RF left at the inner nodes after a supply ramp.
+     - ``kick`` rows ``ringing_cm_*`` and ``ringing_dm_*``; ``idle`` row
+       ``idle_no_rf``.
+   * - A shunt resistor that sets Q = 10 leaves the series resistance of the
+       windings near zero, so the output balun reads about 0.65 dB of loss
+       where real windings give 0.9 dB or more.
+     - medium
+     - Each winding carries a series resistor of wL/10 at 2.5 GHz, bypassed
+       at DC by an inductor of twice its value.
+     - ``balun`` row ``balun_loss`` holds the output balun at 0.8 dB of loss
+       or more.
