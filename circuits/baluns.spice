@@ -30,12 +30,12 @@ XCtap tap VSS cap_cmim w=82u l=82u
 
 * interstage balun, driver drains to both segment gate pairs
 .subckt balun_interstage drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD VSS
-Lpa drv_p pa_r 3.33n
-Rpa pa_r VDD 5.23
-Lpa_dc pa_r VDD 6.66n
-Lpb VDD pb_r 3.33n
-Rpb pb_r drv_n 5.23
-Lpb_dc pb_r drv_n 6.66n
+Lpa drv_p pa_r 2.0n
+Rpa pa_r VDD 3.14
+Lpa_dc pa_r VDD 4.0n
+Lpb VDD pb_r 2.0n
+Rpb pb_r drv_n 3.14
+Lpb_dc pb_r drv_n 4.0n
 
 * class-AB secondary
 Laa ab_p aa_r 2.74n
@@ -73,8 +73,9 @@ Kac2 Lab Lcb 0.3
 Kac3 Laa Lcb 0.2
 Kac4 Lab Lca 0.2
 
-* tuning
-
+* primary and AB tuning; the C secondary is left untuned and comes into
+* tune with the on-state load of the C gates
+XCpri drv_p drv_n cap_cmim w=9u l=9u
 XCab ab_p ab_n cap_cmim w=5.5u l=5.5u
 
 * centre-tap decoupling

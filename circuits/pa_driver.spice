@@ -8,9 +8,11 @@ XMcs_p sd_p in_p VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p p
 XMcs_n sd_n in_n VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
 * common-gate pair in isolated p-wells tied to source
+* Each gate has its own capacitor, so it follows a third of its drain swing
+* and the device keeps under 3.1 V from drain to source at 3.6 V.
 * 288u/72f: twice the CS width keeps its Vgs low, so the CS keeps headroom
-XMcg_p out_p gcg sd_p sd_p sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
-XMcg_n out_n gcg sd_n sd_n sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
+XMcg_p out_p gcg_p sd_p sd_p sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
+XMcg_n out_n gcg_n sd_n sd_n sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
 XIso_p sd_p ring VSS isolbox l=10u w=42u
 XIso_n sd_n ring VSS isolbox l=10u w=42u
 
@@ -23,7 +25,12 @@ XCn_n in_n sd_p cap_cmim w=4.9u l=4.9u
 XRl0 VDD ring VSS rppd w=2u l=3.2u
 XRl1 ring gcg VSS rppd w=2u l=6.6u
 XRl2 gcg VSS VSS rppd w=2u l=24u
-XCg gcg VSS cap_cmim w=40u l=40u
+XCg gcg VSS cap_cmim w=30u l=30u
+XRf_p gcg gcg_p VSS rppd w=2u l=8u
+XRf_n gcg gcg_n VSS rppd w=2u l=8u
+* 0.5 pF, against about 0.3 pF of Cgs
+XCg_p gcg_p VSS cap_cmim w=18u l=18u
+XCg_n gcg_n VSS cap_cmim w=18u l=18u
 XCr ring VSS cap_cmim w=20u l=20u
 
 * estimated wire loads
@@ -34,6 +41,8 @@ Cw_sd_n sd_n VSS 10f
 Cw_out_p out_p VSS 20f
 Cw_out_n out_n VSS 20f
 Cw_gcg gcg VSS 5f
+Cw_gcg_p gcg_p VSS 5f
+Cw_gcg_n gcg_n VSS 5f
 Cw_ring ring VSS 5f
 
 .ends pa_driver

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Results table of the README, from the values.csv that a sign-off run leaves."""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from collections import OrderedDict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BEGIN = "<!-- results table: begin -->"
+END = "<!-- results table: end -->"
+
+
+def rows_of(config):
+    """Spec rows of a configuration and the files it includes, by name."""
+    data = tomllib.loads(config.read_text())
+    rows = OrderedDict()
+    include = data.get("include")
+    if include:
+        rows.update(rows_of(ROOT / include))
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec
+    return rows
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}")
+    text = " and ".join(parts)
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def cell(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+
+
+def table(values_csv, config):
+    specs = rows_of(config)
+    found = OrderedDict()
+    sources = {}
+    with open(values_csv, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+            sources.setdefault(record["row"], set()).add(record["netlist"])
+    lines = ["| row | figure | limit | unit | " + " | ".join(CORNERS) + " | from |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for name, spec in specs.items():
+        measured = found.get(name, {})
+        origin = ", ".join(sorted(sources.get(name, {"not run"})))
+        lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} | "
+                     + " | ".join(cell(measured.get(corner, [])) for corner in CORNERS)
+                     + f" | {origin} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) < 2:
+        print("usage: results_table.py VALUES_CSV [README]", file=sys.stderr)
+        return 2
+    values_csv = Path(sys.argv[1])
+    readme = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "README.md"
+    if not values_csv.is_file():
+        print(f"no such file: {values_csv}", file=sys.stderr)
+        return 1
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    body = table(values_csv, ROOT / "signoff" / "mahsplitgate.toml")
+    block = (f"{BEGIN}\nWritten by `scripts/results_table.py` from the `spec/values.csv` of "
+             f"`signoff run signoff/mahsplitgate.toml` on commit {commit}. "
+             f"\"schematic\" marks figures simulated on the schematic netlists.\n\n{body}\n{END}")
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        print(f"{readme} has no results table markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(head + block + tail)
+    print(f"wrote {len(body.splitlines()) - 2} rows into {readme}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
