@@ -20,11 +20,6 @@ while mode >= 0
     alterparam mode_level = 0
   end
 
-  * small-signal gain in this mode
-  reset
-  sp lin 3 2.4e9 2.6e9
-  wrdata modes_sp_{$&mode}.txt S_1_1 S_2_1 S_1_2 S_2_2
-
   * power sweep, 1 dB steps from 4 dB under the reference until 2 dB past compression
   let pin = -24
   let gain_ref = 0

@@ -19,5 +19,11 @@ option numdgt=7
 * 201 points, 0.1 to 10 GHz
 sp dec 100 0.1e9 10e9
 wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2
+
+* all-AB mode, for the gain of both modes
+alterparam mode_level = 0
+reset
+sp dec 100 0.1e9 10e9
+wrdata sparam_all_ab.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

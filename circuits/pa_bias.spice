@@ -30,7 +30,8 @@ XCcompensation c_drain VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz
 
 * select vg_c by MODE
 XMinvert_p mode_n MODE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; static inverter, small
-XMinvert_n mode_n MODE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
+XMinvert_n mode_n MODE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; holds mode_n against the RF that the select switch couples in
+XCmode_n mode_n VSS cap_cmim w=12u l=12u ; 0.22 pF keeps that RF off the MODE pin
 XMselect_c vg_c MODE c_gate VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 400 ohm, which also isolates the load from the loop
 XMselect_ab vg_c mode_n vg_ab VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; no DC current, so vg_c equals vg_ab
 

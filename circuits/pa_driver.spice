@@ -1,6 +1,6 @@
 * pa_driver neutralized cascode
 
-.subckt pa_driver in_p in_n out_p out_n VDD VSS
+.subckt pa_driver in_p in_n out_p out_n VDD VSS bias_return
 
 * common-source pair, gate bias from the input balun tap
 * 144u/36f: 3 mA a side at 21 uA/um stays class A to 1.4 V on the output gates
@@ -20,11 +20,12 @@ XIso_n sd_n ring VSS isolbox l=10u w=42u
 XCn_p in_p sd_n cap_cmim w=4.9u l=4.9u
 XCn_n in_n sd_p cap_cmim w=4.9u l=4.9u
 
-* bias ladder: ring 0.9, cascode gate 0.7 of VDD
+* bias ladder, switched off with EN through bias_return
+* ring 0.9, cascode gate 0.7 of VDD
 * 4.5 kohm in all, under 1 kohm Thevenin at the gate for 0.7 mA
 XRl0 VDD ring VSS rppd w=2u l=3.2u
 XRl1 ring gcg VSS rppd w=2u l=6.6u
-XRl2 gcg VSS VSS rppd w=2u l=24u
+XRl2 gcg bias_return VSS rppd w=2u l=24u
 XCg gcg VSS cap_cmim w=30u l=30u
 XRf_p gcg gcg_p VSS rppd w=2u l=8u
 XRf_n gcg gcg_n VSS rppd w=2u l=8u

@@ -1,6 +1,6 @@
 * pa_output segmented stacked stage
 
-.subckt pa_output ab_p ab_n c_p c_n out_p out_n VDD VSS
+.subckt pa_output ab_p ab_n c_p c_n out_p out_n VDD VSS bias_return
 
 * common-source segments, body at VSS
 * 150u/30f: one third of 450u, 25 uA/um quiescent from vg_ab
@@ -37,21 +37,22 @@ XCg1_n g1_n VSS cap_cmim w=40u l=40u
 XCg2_p g2_p VSS cap_cmim w=30u l=30u
 XCg2_n g2_n VSS cap_cmim w=30u l=30u
 
-* bias ladder: ring 0.9, CG2 gate 0.833, CG1 gate 0.583 of VDD
-* 4.4 kohm in all keeps every tap near 1 kohm Thevenin for 0.75 mA
+* bias ladder, switched off with EN through bias_return
+* rings and CG2 gate 0.9, CG1 gate 0.67 of VDD
+* The taps sit high because at ss_hot CG1 needs about 1.5 V of Vgs at the
+* current peak; lower taps put the CS devices in triode there.
+* 4.4 kohm in all keeps every tap under 1 kohm Thevenin for 0.75 mA
 XRl0 VDD ring VSS rppd w=2u l=3.1u
-XRl1 ring gb2 VSS rppd w=2u l=2.0u
-XRl2 gb2 gb1 VSS rppd w=2u l=8.2u
-XRl3 gb1 VSS VSS rppd w=2u l=19.5u
+XRl1 ring gb1 VSS rppd w=2u l=7.5u
+XRl2 gb1 bias_return VSS rppd w=2u l=22.4u
 XCdb1 gb1 VSS cap_cmim w=30u l=30u
-XCdb2 gb2 VSS cap_cmim w=30u l=30u
 XCdr ring VSS cap_cmim w=40u l=40u
 
 * gate feeds keep the two sides apart at RF
 XRf1_p gb1 g1_p VSS rppd w=2u l=4u
 XRf1_n gb1 g1_n VSS rppd w=2u l=4u
-XRf2_p gb2 g2_p VSS rppd w=2u l=4u
-XRf2_n gb2 g2_n VSS rppd w=2u l=4u
+XRf2_p ring g2_p VSS rppd w=2u l=4u
+XRf2_n ring g2_n VSS rppd w=2u l=4u
 
 * estimated wire loads
 Cw_s1_p s1_p VSS 20f
@@ -69,7 +70,6 @@ Cw_g1_n g1_n VSS 5f
 Cw_g2_p g2_p VSS 5f
 Cw_g2_n g2_n VSS 5f
 Cw_gb1 gb1 VSS 5f
-Cw_gb2 gb2 VSS 5f
 Cw_ring ring VSS 10f
 
 .ends pa_output

@@ -2,12 +2,12 @@
 
 .subckt pa_top RFIN RFOUT VDD VSS EN MODE IREF
 Xbin RFIN in_p in_n vg_driver VSS balun_input
-Xdrv in_p in_n drv_p drv_n VDD VSS pa_driver
+Xdrv in_p in_n drv_p drv_n VDD VSS bias_return pa_driver
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS balun_interstage
-Xout ab_p ab_n c_p c_n out_p out_n VDD VSS pa_output
+Xout ab_p ab_n c_p c_n out_p out_n VDD VSS bias_return pa_output
 Xbout out_p out_n RFOUT VDD VSS balun_output
 Xbias IREF MODE vg_driver vg_ab vg_c VDD VSS pa_bias
-Xpd EN IREF vg_driver vg_ab vg_c VDD VSS pa_powerdown
+Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
 
 * estimated wire loads between blocks
 Cw_in_p in_p VSS 20f
@@ -23,4 +23,5 @@ Cw_out_n out_n VSS 60f
 Cw_vg_driver vg_driver VSS 30f
 Cw_vg_ab vg_ab VSS 30f
 Cw_vg_c vg_c VSS 30f
+Cw_bias_return bias_return VSS 30f
 .ends pa_top

@@ -94,6 +94,11 @@ def sparam(folder):
     worst = network.f[band][np.argmin(mu[band])]
     print(f"least mu at {worst / 1e9:.3f} GHz", flush=True)
 
+    # the other mode
+    all_ab = stability.from_wrdata(os.path.join(folder, "sparam_all_ab.txt"))
+    emit("s21_all_ab_db", stability.s21_db(all_ab, FREQ))
+    emit("mu_min_all_ab", stability.mu_min(all_ab, 0.1e9, 10e9))
+
 
 # power sweep
 
@@ -156,8 +161,6 @@ def modes(folder):
     vdd = supply_volts()
     curves = {}
     for mode, label in ((1, "segmented"), (0, "all_ab")):
-        network = stability.from_wrdata(os.path.join(folder, f"modes_sp_{mode}.txt"))
-        emit(f"s21_{label}_db", stability.s21_db(network, FREQ))
         curve, _ = read_sweep(folder, f"modes_{mode}", vdd)
         emit(f"op1db_{label}_dbm", curve.op1db())
         emit(f"pae_backoff_{label}_pct", curve.pae_backoff())

@@ -1,0 +1,103 @@
+mahsplitgate datasheet
+======================
+
+mahsplitgate is a 2.5 GHz differential power-amplifier stage in IHP SG13G2 for
+the transmitter of an OFDM transceiver. A single-ended 50 ohm input is split by
+the input balun, amplified by a neutralized class-AB cascode driver, and passed
+through the interstage balun to the output stage. Each common-source device of
+the output stage is split into a 150 um segment biased class AB and a 300 um
+segment biased just below threshold (class C), under two stacked common-gate
+devices in isolated p-wells. The output balun combines both sides into 50 ohm.
+
+At low drive only the AB segment conducts, so the quiescent current and the
+back-off dissipation are set by the small segment. Near the peaks the C segment
+turns on, and its rising gain offsets the compression of the AB segment. This
+is the segmented bias of Section II.B of "A Watt-Level 4G LTE CMOS
+Reconfigurable Power Amplifier with Efficiency Enhancement in Power Back-Off".
+
+Operation
+---------
+
+You supply 3.0 to 3.6 V on VDD and sink a 50 uA reference into IREF. EN and
+MODE are static pins at 0 V or VDD.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFIN
+     - analog input
+     - single-ended, 50 ohm
+   * - RFOUT
+     - analog output
+     - single-ended, into 50 ohm
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V, one supply for every block
+   * - EN
+     - static input
+     - VDD: amplifier on; 0 V: off, IREF steered to VSS, gate bias at VSS
+   * - MODE
+     - static input
+     - VDD: segmented bias; 0 V: both segments class AB
+   * - IREF
+     - current input
+     - 50 uA sunk by the IP
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - EN
+     - MODE
+     - AB segment gate
+     - C segment gate
+     - Driver gate
+   * - VDD
+     - VDD
+     - vg_ab
+     - vg_c, below threshold
+     - vg_driver
+   * - VDD
+     - 0 V
+     - vg_ab
+     - vg_ab
+     - vg_driver
+   * - 0 V
+     - either
+     - VSS
+     - VSS
+     - VSS
+
+The gate bias reaches the segments through the centre taps of the interstage
+balun, one secondary for each segment, so no resistor sits in the RF path of a
+gate. The bias generator mirrors IREF into replicas of the driver and AB
+devices, and sets the C segment at 0.05 uA/um through a replica held at the
+drain level of the output devices.
+
+Performance
+-----------
+
+The figures are those of the README's results table, which a committed script
+writes from the last ``signoff run signoff/mahsplitgate.toml``. Every figure
+there comes from the schematic netlists with estimated wire loads, and the
+column "from" says so. No figure comes from the model or from an extracted
+layout yet, because neither exists.
+
+The conditions are those of the specification: the typical corner is tt at
+3.3 V and 27 C, ss_hot is ss at 3.0 V and 85 C, ss_cold is ss at 3.0 V and
+-20 C, ff_cold is ff at 3.6 V and -20 C. The device-voltage row runs every
+corner at 3.6 V.
+
+Area
+----
+
+The output stage has not been drawn yet, so no area is reported.
+
+Limits of this release
+----------------------
+
+The rows that the design misses, with their best figures, are listed in
+``signoff/pending``. The model, the layout of the output stage and the planted
+faults are not built yet and are listed there as well.

@@ -1,0 +1,14 @@
+mahsplitgate
+============
+
+.. toctree::
+   :maxdepth: 1
+
+   datasheet
+   design_review
+   notes/interstage_gain
+   notes/stack_knee
+   notes/segment_detuning
+   notes/drain_capacitor
+   notes/point_length
+   notes/sp_measure_crash
