@@ -74,8 +74,10 @@ Kac3 Laa Lcb 0.2
 Kac4 Lab Lca 0.2
 
 * primary and AB tuning; the C secondary is left untuned and comes into
-* tune with the on-state load of the C gates
-XCpri drv_p drv_n cap_cmim w=9u l=9u
+* tune with the on-state load of the C gates. The primary capacitors return
+* to VDD, because across the drains they would see twice the swing.
+XCpri_p drv_p VDD cap_cmim w=12.7u l=12.7u
+XCpri_n drv_n VDD cap_cmim w=12.7u l=12.7u
 XCab ab_p ab_n cap_cmim w=5.5u l=5.5u
 
 * centre-tap decoupling

@@ -33,9 +33,10 @@ XCnc_n c_n s1_p cap_cmim w=8u l=8u
 * 2.4 pF holds CG1's gate to 0.2 V of swing, so CS and CG1 share 3.4 V
 XCg1_p g1_p VSS cap_cmim w=40u l=40u
 XCg1_n g1_n VSS cap_cmim w=40u l=40u
-* 1.35 pF lets CG2's gate follow 0.5 V of the drain, keeping its Vds at 3.3 V
-XCg2_p g2_p VSS cap_cmim w=30u l=30u
-XCg2_n g2_n VSS cap_cmim w=30u l=30u
+* 1.35 pF lets CG2's gate follow 0.5 V of the drain, keeping its Vds at 3.3 V.
+* It returns to VDD because the gate peaks near 3.9 V above VSS at 3.6 V.
+XCg2_p g2_p VDD cap_cmim w=30u l=30u
+XCg2_n g2_n VDD cap_cmim w=30u l=30u
 
 * bias ladder, switched off with EN through bias_return
 * rings and CG2 gate 0.9, CG1 gate 0.67 of VDD

@@ -65,7 +65,8 @@ Plan review
      - The benefit is taken at one output power, the segmented OP1dB less
        6 dB, and the interstage is tuned for segmented mode.
      - pytest with identical PAE curves 1.5 dB apart in OP1dB gives 0 points;
-       ``modes`` prints S21 and OP1dB in both modes.
+       ``modes`` prints OP1dB in both modes and ``sparam`` prints S21 in
+       both.
    * - A series switch that opens IREF in power-down leaves the bench current
        no path and drives the pin above VDD.
      - medium
@@ -106,3 +107,33 @@ Second reading
        at DC by an inductor of twice its value.
      - ``balun`` row ``balun_loss`` holds the output balun at 0.8 dB of loss
        or more.
+
+Changes since the review
+------------------------
+
+Two changes reach beyond a single block, and were checked against the same
+kind of cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The cascode bias ladders of the driver and the output stage drew
+       1.2 to 1.8 mA from VDD with EN low.
+     - medium
+     - pa_driver and pa_output gained a ``bias_return`` port, which
+       pa_powerdown connects to VSS only while EN is high. With EN low the
+       cascode gates float to VDD while the CS gates are held at VSS, so no
+       device conducts.
+     - ``enable`` row ``off_current``.
+   * - With IREF gone, the bias generator's C loop kept about 600 uA flowing
+       into the vg_c clamp, and the power-down operating point at ss_cold did
+       not converge.
+     - medium
+     - pa_bias senses the IREF pin and shuts its mirror and empties the C
+       loop when the reference stops.
+     - ``enable`` rows ``off_current`` and ``gates_off`` at every corner.

@@ -12,3 +12,7 @@ mahsplitgate
    notes/drain_capacitor
    notes/point_length
    notes/sp_measure_crash
+   notes/ladder_off_current
+   notes/driver_overdrive
+   notes/static_pin_ripple
+   notes/slow_corner_compression
