@@ -29,9 +29,12 @@ XMfollower VDD c_drain c_gate VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11
 XCcompensation c_drain VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz at typical
 
 * select vg_c by MODE
+* MODE is decoupled to VDD, the level it sits at in segmented mode, because the
+* select switch couples RF from the centre tap into it.
+XCmode MODE VDD cap_cmim w=37u l=37u ; 2 pF against the 10 fF of the switch gate
 XMinvert_p mode_n MODE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; static inverter, small
 XMinvert_n mode_n MODE VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; holds mode_n against the RF that the select switch couples in
-XCmode_n mode_n VSS cap_cmim w=12u l=12u ; 0.22 pF keeps that RF off the MODE pin
+XCmode_n mode_n VSS cap_cmim w=26u l=26u ; 1 pF keeps that RF off the MODE pin
 XMselect_c vg_c MODE c_gate VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 400 ohm, which also isolates the load from the loop
 XMselect_ab vg_c mode_n vg_ab VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; no DC current, so vg_c equals vg_ab
 

@@ -52,8 +52,9 @@ XCdr ring VSS cap_cmim w=40u l=40u
 * gate feeds keep the two sides apart at RF
 XRf1_p gb1 g1_p VSS rppd w=2u l=4u
 XRf1_n gb1 g1_n VSS rppd w=2u l=4u
-XRf2_p ring g2_p VSS rppd w=2u l=4u
-XRf2_n ring g2_n VSS rppd w=2u l=4u
+* CG2's gate peaks near 3.9 V, so its feed resistors sit in an nwell at VDD
+XRf2_p ring g2_p VDD rppd w=2u l=4u
+XRf2_n ring g2_n VDD rppd w=2u l=4u
 
 * estimated wire loads
 Cw_s1_p s1_p VSS 20f

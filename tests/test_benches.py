@@ -1,0 +1,190 @@
+"""Bench figures from synthetic waveforms with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from mahsplitgate import MeasurementError, benches
+
+FREQ = benches.FREQ
+OMEGA = 2 * math.pi * FREQ
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<14}" for name in names)]
+    lines += ["".join(f" {value: .7e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def tone_columns(t, output_scale, pin_dbm=-20.0, supply_ma=20.0):
+    source = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    rfin = 0.5 * source * np.sin(OMEGA * t)
+    columns = {"time": t, "v(rfin)": rfin, "v(rfout)": output_scale * source * np.sin(OMEGA * t),
+               "i(vsupply)": np.full_like(t, -supply_ma * 1e-3)}
+    stages = {"in": 2.0, "drv": 8.0, "ab": 8.0, "c": 6.0, "out": 10.0}
+    for name, scale in stages.items():
+        columns[f"v(xdut.{name}_p)"] = 1.0 + 0.5 * scale * rfin
+        columns[f"v(xdut.{name}_n)"] = 1.0 - 0.5 * scale * rfin
+    return columns
+
+
+# tone
+
+def test_tone_reads_its_gain_and_block_gains(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    t = np.linspace(0, 60e-9, 60 * 200 + 1)
+    columns = tone_columns(t, 10.0)
+    write_table(tmp_path / "tone.txt", columns)
+    benches.tone(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # 10x the open-circuit source amplitude into 50 ohm is pin + 20 dB + 6.02 dB
+    assert float(printed["gain_db"]) == pytest.approx(26.02, abs=0.01)
+    assert float(printed["driver_db"]) == pytest.approx(20 * math.log10(4.0), abs=0.01)
+    assert float(printed["idc_ma"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_tone_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    with pytest.raises(MeasurementError):
+        benches.tone(str(tmp_path))
+
+
+def test_missing_supply_voltage_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasurementError):
+        benches.supply_volts()
+
+
+# ripple and windows
+
+def test_ripple_ignores_a_ramp_and_reads_half_peak_to_peak():
+    t = np.linspace(0, 4e-9, 4001)
+    x = 2.0 + 1e7 * t + 0.003 * np.sin(OMEGA * t)
+    assert benches.ripple(t, x) == pytest.approx(0.003, rel=0.1)
+    assert benches.ripple(t, 2.0 + 1e7 * t) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_with_too_few_points_fails():
+    t = np.linspace(0, 1e-9, 5)
+    with pytest.raises(MeasurementError):
+        benches.window(t, t, 0, 1e-9)
+
+
+# ringing after kicks
+
+def kick_columns(t, decays):
+    columns = {"time": t}
+    for pair in benches.PAIRS:
+        tau = decays.get(pair, 0.5e-9)
+        x = np.zeros_like(t)
+        for start in benches.KICKS_NS:
+            start *= 1e-9
+            after = t >= start
+            x[after] += 0.05 * np.exp(-(t[after] - start) / tau) * np.sin(2 * math.pi * 6e9 * (t[after] - start))
+        columns[f"v(xdut.{pair}_p)"] = 1.0 + x
+        columns[f"v(xdut.{pair}_n)"] = 1.0 + x
+    return columns
+
+
+@pytest.mark.parametrize("slow_pair", [benches.PAIRS[0], benches.PAIRS[-1]])
+def test_kick_finds_the_slowest_pair_in_either_place(tmp_path, capsys, slow_pair):
+    t = np.linspace(0, 65e-9, 65 * 200 + 1)
+    for mode in (0, 1):
+        write_table(tmp_path / f"kick_{mode}.txt", kick_columns(t, {slow_pair: 20e-9}))
+    benches.kick(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # common mode only: a 20 ns decay keeps about exp(-14/20) of its ripple
+    assert float(printed["cm_ring_segmented"]) > 0.3
+    assert float(printed["dm_ring_segmented"]) < 1e-6
+
+
+def test_kick_of_damped_pairs_is_small(tmp_path, capsys):
+    t = np.linspace(0, 65e-9, 65 * 200 + 1)
+    for mode in (0, 1):
+        write_table(tmp_path / f"kick_{mode}.txt", kick_columns(t, {}))
+    benches.kick(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["cm_ring_all_ab"]) < 1e-6
+
+
+def test_kick_with_a_missing_mode_fails(tmp_path):
+    t = np.linspace(0, 65e-9, 65 * 200 + 1)
+    write_table(tmp_path / "kick_1.txt", kick_columns(t, {}))
+    with pytest.raises(MeasurementError):
+        benches.kick(str(tmp_path))
+
+
+# enable step
+
+def enable_columns(t, taus):
+    edge = 200e-9
+    on = t > edge
+    columns = {"time": t, "i(vsupply)": np.where(on, -1e-3, -2e-9),
+               "v(vdd)": np.full_like(t, 3.3), "v(iref)": np.where(on, 1.0, 0.01),
+               "v(en)": np.where(on, 3.3, 0.0)}
+    for gate, tau in zip(("vg_driver", "vg_ab", "vg_c"), taus):
+        columns[f"v(xdut.{gate})"] = np.where(on, 1.0 * (1 - np.exp(-(t - edge) / tau)), 0.0)
+    return columns
+
+
+@pytest.mark.parametrize("taus", [(50e-9, 20e-9, 20e-9), (20e-9, 20e-9, 50e-9)])
+def test_enable_settling_is_the_slowest_gate(tmp_path, capsys, taus):
+    t = np.linspace(0, 2.2e-6, 22001)
+    write_table(tmp_path / "enable.txt", enable_columns(t, taus))
+    benches.enable(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # within 1 % after tau * ln(100)
+    assert float(printed["settle_ns"]) == pytest.approx(50 * math.log(100), abs=0.5)
+    assert float(printed["off_current_ua"]) == pytest.approx(0.002, rel=1e-3)
+    assert float(printed["iref_headroom_v"]) == pytest.approx(3.29, abs=1e-6)
+
+
+def test_enable_still_moving_fails(tmp_path):
+    t = np.linspace(0, 2.2e-6, 22001)
+    write_table(tmp_path / "enable.txt", enable_columns(t, (50e-9, 20e-9, 1.5e-6)))
+    with pytest.raises(MeasurementError):
+        benches.enable(str(tmp_path))
+
+
+# idle current
+
+def idle_columns(t, residual, drift=0.0):
+    columns = {"time": t, "i(vsupply)": -(15e-3 + drift * t / t[-1])}
+    for node in benches.INNER_NODES:
+        columns[f"v(xdut.{node})"] = np.full_like(t, 1.0)
+    columns["v(xdut.out_n)"] = 3.3 + residual * np.sin(OMEGA * t)
+    return columns
+
+
+def test_idle_reads_current_and_leftover_rf(tmp_path, capsys):
+    t = np.linspace(0, 1e-6, 40001)
+    write_table(tmp_path / "idle.txt", idle_columns(t, 2e-3))
+    benches.idle(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["iq_ma"]) == pytest.approx(15.0, rel=1e-4)
+    assert float(printed["rf_residual_mv"]) == pytest.approx(2.0, rel=0.05)
+
+
+def test_idle_with_moving_current_fails(tmp_path):
+    t = np.linspace(0, 1e-6, 40001)
+    write_table(tmp_path / "idle.txt", idle_columns(t, 0.0, drift=10e-3))
+    with pytest.raises(MeasurementError):
+        benches.idle(str(tmp_path))
+
+
+# sweep files
+
+def test_sweep_needs_three_named_points(tmp_path):
+    (tmp_path / "sweep_-20.txt").write_text("garbage\n")
+    (tmp_path / "sweep_x.txt").write_text("garbage\n")
+    with pytest.raises(MeasurementError):
+        benches.sweep_files(str(tmp_path), "sweep")
+
+
+def test_sweep_point_names_sort_by_input_power(tmp_path):
+    for pin in (-2, -20, -10):
+        (tmp_path / f"sweep_{pin}.txt").write_text("x\n")
+    assert [pin for pin, _ in benches.sweep_files(str(tmp_path), "sweep")] == [-20, -10, -2]
