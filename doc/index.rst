@@ -16,3 +16,4 @@ mahsplitgate
    notes/driver_overdrive
    notes/static_pin_ripple
    notes/slow_corner_compression
+   notes/pae_typical
