@@ -90,6 +90,61 @@ The conditions are those of the specification: the typical corner is tt at
 -20 C, ff_cold is ff at 3.6 V and -20 C. The device-voltage row runs every
 corner at 3.6 V.
 
+.. list-table:: Main figures, ``signoff run signoff/mahsplitgate.toml`` on commit 81f6cdb, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst corner
+     - Limit
+   * - Small-signal gain S21
+     - 22.8 dB
+     - 19.0 dB (ss_hot)
+     - 16 dB or more
+   * - OP1dB
+     - 16.2 dBm
+     - 12.4 dBm (ss_hot), open
+     - 14 dBm or more
+   * - PAE at OP1dB
+     - 23.9 %, open
+     - 14.9 % (ss_hot), open
+     - 18 %, and 25 % at tt
+   * - PAE at 6 dB back-off
+     - 11.0 %
+     - 6.1 % (ss_hot)
+     - 6 %, and 9 % at tt
+   * - Back-off PAE over all-AB mode
+     - 2.4 points
+     -
+     - 2 points at tt
+   * - Largest terminal voltage at 3.6 V
+     - 3.6 V
+     - 3.6 V
+     - 3.6 V or less
+   * - Least mu, 0.1 to 10 GHz
+     - 1.028
+     - 1.022 (ss_hot)
+     - above 1
+   * - Quiescent current, 20 mismatch samples
+     - 15.6 to 16.5 mA
+     -
+     - 25 mA or less
+
+The largest terminal voltage belongs to devices tied across the supply or to
+a static pin, such as the MODE select switch, whose gate sits at VDD. The
+static pins carry under 0.2 mV of RF, which the bench's four significant
+digits print as 3.6 V. In the signal path the largest is 3.49 V, across the
+AB tuning capacitor of the interstage at ss_hot. Both figures come from
+scanning the ``stress`` run folders of the same run with
+``mahsplitgate.stress``.
+
+.. figure:: sweep_tt.png
+
+   Output power, gain and PAE against available input power at tt in
+   segmented mode. Written by ``scripts/plot_sweep.py`` from the ``sweep``
+   run folder of the same sign-off run. The dotted line marks the input power
+   at OP1dB.
+
 Area
 ----
 

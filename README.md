@@ -23,6 +23,36 @@ Each figure below names the run that made it. Rows the design does not meet
 yet are listed, with their best figure, in `signoff/pending`.
 
 <!-- results table: begin -->
+Written by `scripts/results_table.py` from the `spec/values.csv` of `signoff run signoff/mahsplitgate.toml` on commit 81f6cdb. "schematic" marks figures simulated on the schematic netlists.
+
+| row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | from |
+|---|---|---|---|---|---|---|---|---|
+| gain | sparam.s21_db | ≥ 16 | dB | 22.8 | 19.02 | 25.26 | 25.87 | schematic |
+| op1db | sweep.op1db_dbm | ≥ 14 | dBm | 16.18 | 12.41 | 14.27 | 17.67 | schematic |
+| pae_p1db | sweep.pae_p1db_pct | ≥ 18 | % | 23.9 | 14.94 | 22.15 | 27.11 | schematic |
+| pae_p1db_typical | sweep.pae_p1db_pct | ≥ 25 | % | 23.9 |  |  |  | schematic |
+| pae_backoff | sweep.pae_backoff_pct | ≥ 6 | % | 11.01 | 6.133 | 9.165 | 13.11 | schematic |
+| pae_backoff_typical | sweep.pae_backoff_pct | ≥ 9 | % | 11.01 |  |  |  | schematic |
+| segmentation_benefit | modes.pae_backoff_gain_pts | ≥ 2 | points | 2.448 |  |  |  | schematic |
+| device_voltage | stress.vmax_v | ≤ 3.6 | V | 3.6 | 3.6 | 3.6 | 3.6 | schematic |
+| stability | sparam.mu_min | ≥ 1 |  | 1.028 | 1.022 | 1.022 | 1.039 | schematic |
+| quiescent_current | idle.iq_ma | ≤ 25 | mA | 15.61 to 16.48 (20 samples) |  |  |  | schematic |
+| function_typical | tone.gain_db | ≥ 16 | dB | 24.22 |  |  |  | schematic |
+| function | tone.gain_db | ≥ 16 | dB | 24.22 | 20.05 | 26.46 | 27.43 | schematic |
+| model_agreement | model.p1db_error_db | ≤ 0.5 | dB |  |  |  |  | not run |
+| input_match | sparam.s11_max_db | ≤ -10 (stretch) | dB | -8.275 | -7.62 | -7.21 | -8.385 | schematic |
+| aclr | model.aclr_dbc | ≤ -30 (stretch) | dBc |  |  |  |  | not run |
+| drain_level | sweep.drain_drop_mv | ≤ 50 | mV | 0.1436 | 0.1404 | 0.1534 | 0.02413 | schematic |
+| idle_no_rf | idle.rf_residual_mv | ≤ 1 | mV | 4.441e-13 | 6.661e-13 | 5.551e-13 | 4.441e-13 | schematic |
+| ringing_cm_segmented | kick.cm_ring_segmented | ≤ 0.1 |  | 0.03222 | 0.02855 | 0.02974 | 0.03277 | schematic |
+| ringing_cm_all_ab | kick.cm_ring_all_ab | ≤ 0.1 |  | 0.0312 | 0.02747 | 0.02868 | 0.03166 | schematic |
+| ringing_dm_segmented | kick.dm_ring_segmented | ≤ 0.1 |  | 1.686e-06 | 3.708e-06 | 5.772e-06 | 4.561e-07 | schematic |
+| ringing_dm_all_ab | kick.dm_ring_all_ab | ≤ 0.1 |  | 4.942e-07 | 8.022e-07 | 6.739e-07 | 2.348e-07 | schematic |
+| off_current | enable.off_current_ua | ≤ 10 | uA | 0.0002552 | 0.001219 | 7.257e-05 | 0.0007357 | schematic |
+| gates_off | enable.gate_off_mv | ≤ 10 | mV | 1.084e-05 | 3.279e-05 | 5.247e-09 | 0.0001072 | schematic |
+| iref_pin | enable.iref_headroom_v | ≥ 0 | V | 3.293 | 2.99 | 2.993 | 3.595 | schematic |
+| enable_settling | enable.settle_ns | ≤ 1000 | ns | 339.8 | 391.6 | 390.7 | 292.4 | schematic |
+| balun_loss | balun.output_loss_db | ≥ 0.8 | dB | 0.8988 | 0.9248 | 0.9247 | 0.8837 | configured |
 <!-- results table: end -->
 
 ## Getting started
