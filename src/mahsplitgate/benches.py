@@ -11,11 +11,10 @@ from . import MeasurementError, power, stability, stress, sweep, waveform
 
 FREQ = 2.5e9
 WINDOW_CYCLES = 10
-SOURCE_OHMS = 50.0
 
 
 def run_dir():
-    path = os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else "")
+    path = os.environ.get("SIGNOFF_DIR", "")
     if not path or not os.path.isdir(path):
         raise MeasurementError(f"run folder not found: {path!r} (set SIGNOFF_DIR)")
     return path
