@@ -3,7 +3,7 @@
 
 * buffer EN
 XCen EN VDD cap_cmim w=37u l=37u ; 2 pF to VDD keeps RF off the pin while it sits at VDD
-XMinvert_p en_n EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; static inverter, drives 22 um of gate
+XMinvert_p en_n EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; static inverter, drives 32 um of gate
 XMinvert_n en_n EN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; holds en_n against the RF that the clamps couple in
 XCen_n en_n VSS cap_cmim w=26u l=26u ; 1 pF keeps that RF off the EN pin
 XMbuffer_p en_on en_n VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; drives the ladder switch

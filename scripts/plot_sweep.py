@@ -20,8 +20,7 @@ def main():
 
     # read every point of the sweep
     curve, _ = benches.read_sweep(folder, "sweep", vdd)
-    pin, pout, pae = curve.pin, curve.pout, curve.pae
-    gain = pout - pin
+    pin, pout, pae, gain = curve.pin, curve.pout, curve.pae, curve.gain
 
     # draw the three curves
     figure, left = plt.subplots(figsize=(6.0, 3.6), dpi=100)
