@@ -23,9 +23,11 @@ Three changes were made for it, each measured with the whole amplifier at tt.
      - 23.9 %
      - 16.2 dBm
 
-At compression the output stage draws about 45 mA and reaches about 38 %
-drain efficiency behind the 0.9 dB of the output balun. The driver draws
-about 8 mA, the bias generator and the two ladders about 2 mA. The driver's
-share is the largest that can still be cut, but each milliamp taken from it
-costs gain at ss_hot, where OP1dB is already short. The row stays open in
-``signoff/pending``.
+At compression the output stage draws about 45 mA. Alone in a scratch deck
+with ideal gate drive, it delivers about 31 % of its supply power to the load,
+or about 38 % at the drains once the 0.9 dB of the output balun is taken out.
+In a scratch run of an earlier cut, with 3 mA a side of driver bias, the
+driver drew about 9 mA at compression, and the bias generator and the two
+ladders draw about 2 mA. The driver's share is the largest that can still be
+cut, but each milliamp taken from it costs gain at ss_hot, where OP1dB is
+already short. The row stays open in ``signoff/pending``.

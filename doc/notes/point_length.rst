@@ -1,8 +1,8 @@
 Power points too short to settle
 ================================
 
-With 40 ns (100 cycle) power points, every point above -14 dBm of input failed
-the settling check, with 0.05 to 0.12 dB between windows 45 cycles apart.
+In a scratch sweep at tt with ideal bias sources and 40 ns (100 cycle) power
+points, every point above -14 dBm of input failed the settling check, with 0.05 to 0.12 dB between windows 45 cycles apart.
 
 Cause
 -----

@@ -2,8 +2,9 @@ Output stack in triode at the current peak
 ==========================================
 
 With the CG1 gate at 0.485 VDD and the CG2 gate at 0.76 VDD, the whole
-amplifier compressed near 9 dBm of output at tt in a power sweep, with the
-output drains swinging only 1.3 V.
+amplifier compressed near 9 dBm of output at tt in a scratch power sweep with
+ideal bias sources. A scratch deck of the output stage alone, driven by ideal
+1.2 V gate sources, swung its drains by only 1.3 V.
 
 Cause
 -----
@@ -16,7 +17,7 @@ Fix
 ---
 
 The ladder taps were raised to 0.583 VDD (CG1) and 0.833 VDD (CG2), and the
-gate capacitors to 2.4 pF and 1.35 pF. With an ideal gate drive of 1.5 V the
-output stage alone then gave 17.1 dBm at 36 % drain efficiency at 3.6 V with
-no device pair above 3.33 V. A larger CG2 capacitor gains 2 to 4 points of
+gate capacitors to 2.4 pF and 1.35 pF. In the same scratch deck, with an ideal
+gate drive of 1.5 V at 3.6 V, the output stage then gave 17.1 dBm with 36 % of
+its supply power reaching the load, and no device pair above 3.33 V. A larger CG2 capacitor gains 2 to 4 points of
 efficiency but puts 3.66 V across CG2 at 3.6 V, so it was not taken.
