@@ -21,8 +21,8 @@ set wr_vecnames
 option numdgt=7
 
 * 20 ps steps resolve anything up to 10 GHz, and the bias settles within 1 us
-save i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xout.s1_p) v(xdut.xout.s2_p) v(xdut.xdrv.sd_p)
+save i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
 tran 20p 1u 0 20p
-wrdata idle.txt i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xout.s1_p) v(xdut.xout.s2_p) v(xdut.xdrv.sd_p)
+wrdata idle.txt i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
 .endc
 .end

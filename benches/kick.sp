@@ -32,9 +32,9 @@ while mode >= 0
     alterparam mode_level = 0
   end
   reset
-  save v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xout.s1_p) v(xdut.xout.s1_n) v(xdut.xout.s2_p) v(xdut.xout.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
+  save v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
   tran 5p 65n 0 10p
-  wrdata kick_{$&mode}.txt v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xout.s1_p) v(xdut.xout.s1_n) v(xdut.xout.s2_p) v(xdut.xout.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
+  wrdata kick_{$&mode}.txt v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
   let mode = mode - 1
 end
 .endc

@@ -1,5 +1,5 @@
 * PA bias generator
-.subckt pa_bias IREF MODE vg_driver vg_ab vg_c VDD VSS
+.subckt pa_bias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring loop_out loop_in bias_return VDD VSS
 
 * mirror IREF onto the PMOS rail
 XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 5 uA a finger, L = 8 um holds the copies within 1 % over Vds
@@ -8,8 +8,9 @@ XMtail c_gate IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
 XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 16 units, 133 uA
 XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=165u l=2u ng=33 ad=32.1p as=32.1p pd=182.84u ps=182.84u ; 33 units, the 34th reaches vg_ab through the cascode reference
-XMsource_c c_drain mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
+XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
+XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA into the CG1 replica
 
 * set the driver and AB gates
 XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 133 uA for 2.4 mA
@@ -19,14 +20,31 @@ XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p
 * Below threshold the replica current moves about 6 % per 100 mV of drain voltage, so its drain is cascoded
 * to vg_ab (about 1.0 V, the level of the CS drains) instead of sitting at its own gate voltage.
 XMcascode_ref c_cascode c_cascode vg_ab VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of the cascode at equal current
-XMcascode c_drain c_cascode c_replica VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of its reference, so its source copies vg_ab
+XMcascode loop_out c_cascode c_replica VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of its reference, so its source copies vg_ab
 XMreplica_c c_replica c_gate VSS VSS sg13_hv_nmos w=330u l=0.45u ng=66 ad=62.7p as=64.2p pd=355.1u ps=365.7u ; 66 C fingers at 8.33 uA, 0.025 uA/um
 
 * close the C loop through a follower
-* The follower drives the centre tap and c_drain carries the dominant pole. The phase margin stays
+* The loop leaves the block at loop_out and comes back at loop_in, which the
+* level above joins, so a testbench can open it without moving its DC.
+* The follower drives the centre tap and loop_out carries the dominant pole. The phase margin stays
 * above 50 degrees at every corner with 10 to 20 pF on vg_c.
-XMfollower VDD c_drain c_gate VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 1 uA/um, near threshold for gm at low Vgs
-XCcompensation c_drain VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz at typical
+XMfollower VDD loop_in c_gate VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 1 uA/um, near threshold for gm at low Vgs
+XCcompensation loop_out VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz at typical
+
+* track the stack's threshold for the cascode gates
+* The replicas run at the stack's peak current density (75 uA/um), so the gate
+* levels follow threshold and mobility over process and temperature.
+* gb1: CG1's Vgs at the peak plus 0.45 V for the CS drain
+XMreplica_g1 gb1 gb1 g1_foot VSS sg13_hv_nmos w=2.7u l=0.45u ng=1 ad=0.92p as=0.92p pd=6.08u ps=6.08u ; 200 uA with the gb2 branch, 75 uA/um
+XRg1_foot g1_foot bias_return VSS rppd w=2u l=18u ; 2.3 kohm, 0.45 V at 200 uA
+* gb2: CG1's level plus a second replica and 0.3 of VDD, which the feed from VDD adds
+XRg2_feed VDD gb2 VDD rppd w=2u l=31u ; 4 kohm, 100 uA at 3.3 V
+XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=3.3u l=0.45u ng=1 ad=1.12p as=1.12p pd=7.28u ps=7.28u ; 30 uA/um
+XRg2_foot g2_foot gb1 VSS rppd w=2u l=3.5u ; 0.45 kohm sets the share of VDD near 0.3
+
+* ring at 0.94 of VDD, switched off with EN
+XRring_top VDD ring VDD rppd w=2u l=10u ; 1.3 kohm
+XRring_bottom ring bias_return VSS rppd w=1u l=80u ; 20.8 kohm, 150 uA at 3.3 V
 
 * select vg_c by MODE
 * MODE is decoupled to VDD, the level it sits at in segmented mode, because the
@@ -39,7 +57,7 @@ XMselect_c vg_c MODE c_gate VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p
 XMselect_ab vg_c mode_n vg_ab VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; no DC current, so vg_c equals vg_ab
 
 * shut the mirror when IREF stops
-* Without IREF the PMOS diode turns itself off only slowly and c_drain keeps its charge, which holds
+* Without IREF the PMOS diode turns itself off only slowly and loop_out keeps its charge, which holds
 * the follower on into the vg_c clamp. A sense on the IREF pin pulls the mirror gate to VDD and
 * empties the C loop instead, which also gives the power-down state a defined operating point.
 XMsense ref_lost IREF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; several times the pull-up at the lowest IREF pin voltage
@@ -47,7 +65,7 @@ XMpull_up ref_lost VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p 
 XMsense_invert_p ref_held ref_lost VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
 XMsense_invert_n ref_held ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
 XMshut mirror ref_held VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; lifts the mirror gate within tens of ns
-XMempty_drain c_drain ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties 1.2 pF within tens of ns
+XMempty_drain loop_out ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties 1.2 pF within tens of ns
 XMempty_gate c_gate ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds c_gate at VSS in all-AB power-down
 
 * estimate wire loads
@@ -58,7 +76,13 @@ Cw_vg_ab vg_ab VSS 5f
 Cw_vg_c vg_c VSS 5f
 Cw_VDD VDD VSS 10f
 Cw_mirror mirror VSS 5f
-Cw_c_drain c_drain VSS 3f
+Cw_c_drain loop_out VSS 3f
+Cw_loop_in loop_in VSS 3f
+Cw_gb1 gb1 VSS 3f
+Cw_gb2 gb2 VSS 3f
+Cw_ring ring VSS 3f
+Cw_g1_foot g1_foot VSS 2f
+Cw_g2_foot g2_foot VSS 2f
 Cw_c_cascode c_cascode VSS 3f
 Cw_c_replica c_replica VSS 3f
 Cw_c_gate c_gate VSS 3f

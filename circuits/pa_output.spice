@@ -1,6 +1,8 @@
 * pa_output segmented stacked stage
 
-.subckt pa_output ab_p ab_n c_p c_n out_p out_n VDD VSS bias_return
+* The isolboxes of the stacked wells sit one level up, on s1, s2 and ring,
+* because the drawn cell is compared and extracted without them.
+.subckt pa_output ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS
 
 * common-source segments, body at VSS
 * 150u/30f: one third of 450u, 25 uA/um quiescent from vg_ab
@@ -11,17 +13,13 @@ XMc_p s1_p c_p VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.
 XMc_n s1_n c_n VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u
 
 * first common-gate device, isolated p-well tied to its source
-* 600u/120f: knee of 0.3 V at the 45 mA peak with the gate near 2.4 V
+* 600u/120f: knee of 0.3 V at the 45 mA peak
 XMg1_p s2_p g1_p s1_p s1_p sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
 XMg1_n s2_n g1_n s1_n s1_n sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
-XIso1_p s1_p ring VSS isolbox l=14u w=64u
-XIso1_n s1_n ring VSS isolbox l=14u w=64u
 
 * second common-gate device, isolated p-well tied to its source
 XMg2_p out_p g2_p s2_p s2_p sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
 XMg2_n out_n g2_n s2_n s2_n sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
-XIso2_p s2_p ring VSS isolbox l=14u w=64u
-XIso2_n s2_n ring VSS isolbox l=14u w=64u
 
 * cross-coupled neutralization of the common-source Cgd
 XCnab_p ab_p s1_n cap_cmim w=6u l=6u
@@ -30,31 +28,25 @@ XCnc_p c_p s1_n cap_cmim w=8u l=8u
 XCnc_n c_n s1_p cap_cmim w=8u l=8u
 
 * gate capacitors set the swing share of the stack
-* 2.4 pF holds CG1's gate to 0.2 V of swing, so CS and CG1 share 3.4 V
+* 2.4 pF holds CG1's gate to 0.2 V of swing
 XCg1_p g1_p VSS cap_cmim w=40u l=40u
 XCg1_n g1_n VSS cap_cmim w=40u l=40u
-* 1.35 pF lets CG2's gate follow 0.5 V of the drain, keeping its Vds at 3.3 V.
-* It returns to VDD because the gate peaks near 3.9 V above VSS at 3.6 V.
+* 1.35 pF lets CG2's gate follow the drain, so CG2 keeps its Vds under 3.3 V.
+* It returns to VDD because the gate peaks above 3.6 V at a 3.6 V supply.
 XCg2_p g2_p VDD cap_cmim w=30u l=30u
 XCg2_n g2_n VDD cap_cmim w=30u l=30u
-
-* bias ladder, switched off with EN through bias_return
-* rings and CG2 gate 0.9, CG1 gate 0.67 of VDD
-* The taps sit high because at ss_hot CG1 needs about 1.5 V of Vgs at the
-* current peak; lower taps put the CS devices in triode there.
-* 4.4 kohm in all keeps every tap under 1 kohm Thevenin for 0.75 mA
-XRl0 VDD ring VSS rppd w=2u l=3.1u
-XRl1 ring gb1 VSS rppd w=2u l=7.5u
-XRl2 gb1 bias_return VSS rppd w=2u l=22.4u
-XCdb1 gb1 VSS cap_cmim w=30u l=30u
-XCdr ring VSS cap_cmim w=40u l=40u
 
 * gate feeds keep the two sides apart at RF
 XRf1_p gb1 g1_p VSS rppd w=2u l=4u
 XRf1_n gb1 g1_n VSS rppd w=2u l=4u
-* CG2's gate peaks near 3.9 V, so its feed resistors sit in an nwell at VDD
-XRf2_p ring g2_p VDD rppd w=2u l=4u
-XRf2_n ring g2_n VDD rppd w=2u l=4u
+* CG2's gate peaks above 3.6 V, so its feed resistors sit in an nwell at VDD
+XRf2_p gb2 g2_p VDD rppd w=2u l=4u
+XRf2_n gb2 g2_n VDD rppd w=2u l=4u
+
+* local decoupling of the cascode references and the ring
+XCdb1 gb1 VSS cap_cmim w=30u l=30u
+XCdb2 gb2 VDD cap_cmim w=30u l=30u
+XCdr ring VSS cap_cmim w=40u l=40u
 
 * estimated wire loads
 Cw_s1_p s1_p VSS 20f
@@ -72,6 +64,7 @@ Cw_g1_n g1_n VSS 5f
 Cw_g2_p g2_p VSS 5f
 Cw_g2_n g2_n VSS 5f
 Cw_gb1 gb1 VSS 5f
+Cw_gb2 gb2 VSS 5f
 Cw_ring ring VSS 10f
 
 .ends pa_output

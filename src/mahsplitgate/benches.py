@@ -191,7 +191,7 @@ def stress_bench(folder):
 # quiescent current and leftover RF
 
 INNER_NODES = ("in_p", "in_n", "drv_p", "drv_n", "ab_p", "ab_n", "c_p", "c_n",
-               "out_p", "out_n", "xout.s1_p", "xout.s2_p", "xdrv.sd_p")
+               "out_p", "out_n", "s1_p", "s2_p", "xdrv.sd_p")
 
 
 def window(t, x, start, stop):
@@ -260,7 +260,7 @@ def enable(folder):
 
 # ringing after kicks
 
-PAIRS = ("in", "drv", "ab", "c", "out", "xout.s1", "xout.s2", "xdrv.sd")
+PAIRS = ("in", "drv", "ab", "c", "out", "s1", "s2", "xdrv.sd")
 KICKS_NS = (5.1, 25.2, 45.1)
 
 
