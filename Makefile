@@ -6,7 +6,7 @@ BENCH ?= tone
 CONFIG := signoff/mahsplitgate.toml
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all setup test check bench sweep signoff pending readme clean
+.PHONY: all setup test check bench sweep signoff pending readme crossed clean
 
 all: check
 
@@ -38,6 +38,18 @@ check: test
 	scripts/signoff_all.sh
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# crossed corners, outside CI; each bench keeps its own run folder
+CROSSED_CONFIG := signoff/crossed/mahsplitgate_crossed.toml
+CROSSED_CORNERS := sf,fs,ss_cold_high,ff_hot_low
+CROSSED_BENCHES := tone sparam idle stress
+crossed: setup
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do \
+	  ( signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) > build/crossed/$$bench.log 2>&1 ; \
+	    echo "$$bench exit $$?" >> build/crossed/$$bench.log ) & \
+	done; wait
+	$(PYTHON) scripts/crossed_table.py
 
 pending:
 	@cat signoff/pending

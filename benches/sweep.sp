@@ -20,9 +20,9 @@ let past = 0
 while pin <= 10
   alterparam pin_dbm = $&pin
   reset
-  save v(RFOUT) i(Vsupply) i(Iref_bench) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n)
+  save v(RFOUT) i(Vsupply) i(Iref_bench) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) i(l.xdut.xbout.lpa) @r.xdut.xbout.xcpri_p.r1[i]
   tran 5p 60n 0 5p
-  wrdata sweep_{$&pin}.txt v(RFOUT) i(Vsupply) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n)
+  wrdata sweep_{$&pin}.txt v(RFOUT) i(Vsupply) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) i(l.xdut.xbout.lpa) @r.xdut.xbout.xcpri_p.r1[i]
   meas tran vpp pp v(RFOUT) from=56n to=60n
   let gain = 20*log10(vpp/2/sqrt(1e-3*100)) - pin
   if pin = -20

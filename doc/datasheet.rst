@@ -73,8 +73,10 @@ MODE are static pins at 0 V or VDD.
 The gate bias reaches the segments through the centre taps of the interstage
 balun, one secondary for each segment, so no resistor sits in the RF path of a
 gate. The bias generator mirrors IREF into replicas of the driver and AB
-devices, and sets the C segment at 0.05 uA/um through a replica held at the
-drain level of the output devices.
+devices, and sets the C segment at 0.025 uA/um (8.33 uA in a 330 um replica)
+through a replica held at the drain level of the output devices. The gates of
+the two common-gate devices come from replicas that run at the stack's peak
+current density, so their levels follow threshold and temperature.
 
 Performance
 -----------

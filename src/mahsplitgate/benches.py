@@ -153,6 +153,38 @@ def sweep_bench(folder):
     emit("drain_dc_v", drain_dc)
     emit("drain_drop_mv", 1e3 * (vdd - drain_dc))
 
+    # stack headroom at the current peak
+    for device, vds in stack_knees(table).items():
+        emit(f"knee_{device}_v", vds)
+
+
+def stack_knees(table, share=0.5):
+    """Least Vds of each stacked device while the stack carries over `share` of its peak current.
+
+    The stack's drain current is what leaves out_p into the output balun, its
+    winding and its tuning capacitor, so it needs no probe inside the stage.
+    """
+    t = table["time"]
+    chosen = t >= t[-1] - WINDOW_CYCLES / FREQ
+    current = -(table["i(l.xdut.xbout.lpa)"] + table["@r.xdut.xbout.xcpri_p.r1[i]"])[chosen]
+    peak = current.max()
+    if not peak > 0:
+        raise MeasurementError("the stack carries no drain current in the last window")
+    conducting = current > share * peak
+    s1 = table["v(xdut.s1_p)"][chosen][conducting]
+    s2 = table["v(xdut.s2_p)"][chosen][conducting]
+    drain = table["v(xdut.out_p)"][chosen][conducting]
+    return {"cs": float(s1.min()), "cg1": float((s2 - s1).min()), "cg2": float((drain - s2).min())}
+
+
+# output stage alone
+
+def stage(folder):
+    vdd = supply_volts()
+    curve, _ = read_sweep(folder, "stage", vdd)
+    emit("op1db_dbm", curve.op1db())
+    emit("pae_p1db_pct", curve.pae_p1db())
+
 
 # mode comparison
 
@@ -291,6 +323,7 @@ BENCHES = {
     "idle": idle,
     "enable": enable,
     "kick": kick,
+    "stage": stage,
 }
 
 

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Crossed-corner table of doc/crossed_corners.rst, from the runs of make crossed."""
+
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "mahsplitgate_crossed"
+BENCHES = ("tone", "sparam", "idle", "stress")
+CORNERS = ("sf", "fs", "ss_cold_high", "ff_hot_low")
+VERDICT = re.compile(r"^row (\S+), (met|missed)[^:]*: .* at (\S+)\s*$")
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    return result.stdout.strip()
+
+
+def bench_rows(bench):
+    folder = ROOT / "build" / "signoff" / f"{CONFIG}.sim.{bench}" / "spec"
+    log = ROOT / "build" / "crossed" / f"{bench}.log"
+    if not log.is_file():
+        raise SystemExit(f"error: {log} is missing; run make crossed first")
+    status = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = VERDICT.match(line.strip())
+        if match:
+            status[(match.group(1), match.group(3))] = match.group(2)
+    rows = []
+    values = folder / "values.csv"
+    if values.is_file():
+        with open(values, newline="") as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0]
+                if corner not in CORNERS:
+                    continue
+                verdict = status.get((record["row"], corner), "not judged")
+                rows.append((record["row"], corner, record["value"], record["unit"], verdict))
+
+    # corners that printed nothing count as failures
+    seen = {corner for _, corner, _, _, _ in rows}
+    for corner in CORNERS:
+        if corner not in seen:
+            rows.append(("(bench)", corner, "", "", "no figure: the run failed, see its log"))
+    return rows
+
+
+def main():
+    lines = [
+        "Crossed corners",
+        "===============",
+        "",
+        "The crossings run outside CI, from ``make crossed``, which calls ``signoff sim``",
+        f"on ``signoff/crossed/{CONFIG}.toml`` for each bench at every crossed corner.",
+        "The corners are sf and fs at 3.3 V and 27 C, ss at 3.6 V and -20 C with",
+        "best-case passives (ss_cold_high), and ff at 3.0 V and 85 C with worst-case",
+        "passives (ff_hot_low). The device-voltage row runs at 3.6 V everywhere.",
+        "The verdict column is the line that ``signoff sim`` printed for the row.",
+        "",
+        f"This table was written by ``scripts/crossed_table.py`` from the runs on commit {commit()}.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Bench",
+        "     - Row",
+        "     - Corner",
+        "     - Value",
+        "     - Verdict",
+    ]
+    for bench in BENCHES:
+        print(f"reading {bench}", flush=True)
+        for row, corner, value, unit, verdict in bench_rows(bench):
+            lines += [f"   * - {bench}", f"     - {row}", f"     - {corner}",
+                      f"     - {value} {unit}".rstrip(), f"     - {verdict}"]
+    target = ROOT / "doc" / "crossed_corners.rst"
+    target.write_text("\n".join(lines) + "\n")
+    print(f"wrote {target.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
