@@ -48,23 +48,4 @@ XCdb1 gb1 VSS cap_cmim w=30u l=30u
 XCdb2 gb2 VDD cap_cmim w=30u l=30u
 XCdr ring VSS cap_cmim w=40u l=40u
 
-* estimated wire loads
-Cw_s1_p s1_p VSS 20f
-Cw_s1_n s1_n VSS 20f
-Cw_s2_p s2_p VSS 20f
-Cw_s2_n s2_n VSS 20f
-Cw_out_p out_p VSS 30f
-Cw_out_n out_n VSS 30f
-Cw_ab_p ab_p VSS 15f
-Cw_ab_n ab_n VSS 15f
-Cw_c_p c_p VSS 15f
-Cw_c_n c_n VSS 15f
-Cw_g1_p g1_p VSS 5f
-Cw_g1_n g1_n VSS 5f
-Cw_g2_p g2_p VSS 5f
-Cw_g2_n g2_n VSS 5f
-Cw_gb1 gb1 VSS 5f
-Cw_gb2 gb2 VSS 5f
-Cw_ring ring VSS 10f
-
 .ends pa_output
