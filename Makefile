@@ -4,9 +4,12 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 BENCH ?= tone
 CONFIG := signoff/mahsplitgate.toml
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
+export KLAYOUT_PATH
 
-.PHONY: all setup test check bench sweep signoff pending readme clean
+.PHONY: all setup test check bench sweep signoff pending readme clean gds extract layout-plot
 
 all: check
 
@@ -33,8 +36,23 @@ sweep: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# layout of the output stage, drawn from the sizes in its schematic
+gds: build/gds/pa_output.gds
+build/gds/pa_output.gds: layout/pa_output.py circuits/pa_output.spice
+	mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/pa_output.py $@
+
+# extracted netlist of the output stage, checked for floating wells
+extract: gds setup
+	signoff extract signoff/pa_output.toml pa_output
+	$(PYTHON) scripts/check_wells.py build/extracted/pa_output.spice
+
+# picture of the layout for the docs
+layout-plot: gds
+	klayout -zz -r layout/plot_layout.py
+
 # the whole check: tests, every sign-off configuration, the pending list
-check: test
+check: test extract
 	scripts/signoff_all.sh
 	@echo "== signoff/pending"
 	@cat signoff/pending
