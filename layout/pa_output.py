@@ -265,7 +265,7 @@ class FloorPlan:
         # stack the two drain bands over the row
         height = 6.0
         lower = (finger + 2.6, finger + 2.6 + height)
-        upper = (lower[1] + 1.0, lower[1] + 1.0 + height)
+        upper = (lower[1] + 2.0, lower[1] + 2.0 + height)
         drains = [self.nodes(f"Mab_{side}")[0] for side in "pn"]
         self.band = {drains[0]: lower, drains[1]: upper, "height": height}
 
@@ -284,8 +284,9 @@ class FloorPlan:
             canvas.box("m1", x - 0.05, top - self.bus_height, x + 0.35, -0.5)
             canvas.cuts("via1", x - 0.05, top - self.bus_height, x + 0.35, top)
             band = self.band[drain]
-            canvas.box("m2", x, 0.1, x + 0.3, finger + 0.3)
-            canvas.box("m2", x - 0.35, finger + 0.3, x + 0.65, band[1] - 0.1)
+            canvas.box("m2", x, 0.1, x + 0.3, band[1] - 0.1)
+            canvas.box("m2", x - 0.35, finger + 0.3, x + 0.65, lower[0] - 0.3)
+            canvas.box("m2", x - 0.35, band[0] - 0.3, x + 0.65, band[1] - 0.1)
             canvas.cuts("via2", x - 0.35, band[0] + 0.2, x + 0.65, band[1] - 0.2)
 
         # join the source strips under a VSS sheet
@@ -418,9 +419,16 @@ class FloorPlan:
                 side.box("m3", reach[0], band[0] + 0.2, reach[1], first["y_a"] + 0.5)
                 side.box("m4", reach[0], band[0] + 0.2, reach[1], first["y_a"] + 0.5)
             else:
-                side.box("m3", reach[0], upper[1] + 0.8, reach[1], first["y_a"] + 0.5)
-                side.box("m4", reach[0], band[0] + 0.2, reach[1], first["y_a"] + 0.5)
-                side.cuts("via3", reach[0], upper[1] + 0.8, reach[1], first["y_a"] + 0.2)
+                # cross the upper band on narrow fingers to keep the two drains' coupling small
+                side.box("m3", reach[0], upper[1] + 2.0, reach[1], first["y_a"] + 0.5)
+                side.box("m4", reach[0], upper[1] + 2.0, reach[1], first["y_a"] + 0.5)
+                side.box("m4", reach[0], band[0] + 0.2, reach[1], band[1] - 0.2)
+                side.cuts("via3", reach[0], upper[1] + 2.0, reach[1], first["y_a"] + 0.2)
+                count = int((reach[1] - reach[0]) // 18.0) + 1
+                step = (reach[1] - reach[0] - 2.0) / max(count - 1, 1)
+                for k in range(count):
+                    start = reach[0] + k * step
+                    side.box("m4", start, band[1] - 1.0, start + 2.0, upper[1] + 2.2)
             self.stack[side_name] = {"1": first, "2": second}
 
     def neutralization(self):
