@@ -83,7 +83,7 @@ The figures are those of the README's results table, which a committed script
 writes from the last ``signoff run signoff/mahsplitgate.toml``. Every figure
 there comes from the schematic netlists with estimated wire loads, and the
 column "from" says so. No figure comes from the model or from an extracted
-layout yet, because neither exists.
+layout yet.
 
 The conditions are those of the specification: the typical corner is tt at
 3.3 V and 27 C, ss_hot is ss at 3.0 V and 85 C, ss_cold is ss at 3.0 V and
@@ -148,11 +148,14 @@ scanning the ``stress`` run folders of the same run with
 Area
 ----
 
-The output stage has not been drawn yet, so no area is reported.
+The drawn output stage measures 353.0 by 135.8 um (47923 um2, ``signoff run
+signoff/pa_output.toml`` on commit 57ca173). Its floor plan is described in
+the layout guide. The other blocks are not drawn yet.
 
 Limits of this release
 ----------------------
 
 The rows that the design misses, with their best figures, are listed in
-``signoff/pending``. The model, the layout of the output stage and the planted
-faults are not built yet and are listed there as well.
+``signoff/pending``. The model and the planted circuit faults are not built
+yet and are listed there as well, as is the stage row of the output stage,
+whose bench is not merged yet.

@@ -5,6 +5,7 @@ mahsplitgate
    :maxdepth: 1
 
    datasheet
+   layout
    design_review
    notes/interstage_gain
    notes/stack_knee

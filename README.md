@@ -76,6 +76,11 @@ block, run one bench at one corner:
 make bench BENCH=sparam CORNER=ss_hot
 ```
 
+The output stage is drawn from its schematic's sizes, and the GDS is never
+committed. `make gds` writes `build/gds/pa_output.gds`, and `make extract`
+writes its extracted netlist and checks it for floating wells. The layout is
+described in `doc/layout.rst`.
+
 ## Contents
 
 | path | contents |
@@ -85,7 +90,8 @@ make bench BENCH=sparam CORNER=ss_hot
 | `src/mahsplitgate/` | measurement code: PAE, compression, settling, device voltages, mu |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the results table of this page and the run of every configuration |
+| `layout/` | the layout script of the output stage and the script of its picture |
+| `scripts/` | the results table of this page, the run of every configuration and the floating-well check |
 | `doc/` | datasheet, design review and design notes |
 
 The datasheet is `doc/datasheet.rst`.
