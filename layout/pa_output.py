@@ -83,7 +83,7 @@ class Canvas:
         shapes.insert(db.DText(text, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))))
 
     def pcell(self, name, x, y, mirror=False, rotate=0, **params):
-        # build each PCell on its own, since the kit's library breaks when several are built at once
+        # build the kit's PCells one at a time
         cell = self.layout.create_cell(name, "SG13_dev", {key: str(val) for key, val in params.items()})
         if cell is None:
             raise RuntimeError(f"SG13_dev has no PCell {name}")
@@ -369,7 +369,7 @@ class FloorPlan:
         for i in (0, fingers):
             side.box("m1", su(i), y_a + width - 0.1, su(i) + 0.3, tie + 0.64)
 
-        # contact the ring's top side, which the kit's cell leaves bare
+        # contact the ring's top side, which the kit's cell leaves bare and LU.d refuses
         side.box("m1", hole_u[0] - 0.68, hole_y[1] + 0.39, hole_u[1] + 0.68, hole_y[1] + 0.69)
         side.cuts("cont", hole_u[0] - 0.3, hole_y[1] + 0.39, hole_u[1] + 0.3, hole_y[1] + 0.69)
 
