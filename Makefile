@@ -42,10 +42,12 @@ build/gds/pa_output.gds: layout/pa_output.py circuits/pa_output.spice
 	mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/pa_output.py $@
 
-# extracted netlist of the output stage, checked for floating wells
+# extracted netlist of the output stage, checked for floating wells, with
+# its fingers merged so that each device is one PSP instance
 extract: gds setup
-	signoff extract signoff/pa_output.toml pa_output
+	signoff extract -D merged= signoff/pa_output.toml pa_output
 	$(PYTHON) scripts/check_wells.py build/extracted/pa_output.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_output.spice build/extracted/pa_output_merged.spice
 
 # picture of the layout for the docs
 layout-plot: gds

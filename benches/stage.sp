@@ -27,10 +27,10 @@ Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD 0 pa_out
 Xbout out_p out_n RFOUT VDD 0 balun_output
 Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD 0 pa_bias
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD 0 pa_powerdown
-XIso1_p s1_p ring 0 isolbox l=14u w=64u
-XIso1_n s1_n ring 0 isolbox l=14u w=64u
-XIso2_p s2_p ring 0 isolbox l=14u w=64u
-XIso2_n s2_n ring 0 isolbox l=14u w=64u
+XIso1_p s1_p ring 0 isolbox l=12.68u w=138.4u
+XIso1_n s1_n ring 0 isolbox l=12.68u w=138.4u
+XIso2_p s2_p ring 0 isolbox l=12.68u w=138.4u
+XIso2_n s2_n ring 0 isolbox l=12.68u w=138.4u
 
 .option num_threads=1 method=gear reltol=1e-4
 
@@ -42,8 +42,8 @@ let pin = -20
 let gain_ref = 0
 let past = 0
 
-* coarse steps to -6 dBm, then 1 dB steps until 2 dB past compression
-while pin <= 16
+* coarse steps to 8 dBm, then 1 dB steps until 2 dB past compression
+while pin <= 18
   alterparam pin_dbm = $&pin
   reset
   save v(RFOUT) i(Vsupply) v(s1_p) v(s2_p) v(out_p) v(ab_p)
@@ -60,10 +60,14 @@ while pin <= 16
   if past >= 2
     break
   end
-  if pin < -6
-    let pin = pin + 7
+  if pin < 0
+    let pin = pin + 10
   else
-    let pin = pin + 1
+    if pin < 8
+      let pin = pin + 2
+    else
+      let pin = pin + 1
+    end
   end
 end
 .endc

@@ -16,7 +16,7 @@ let pin = -20
 let gain_ref = 0
 let found = 0
 
-* find the first point 1 dB compressed
+* find the first point 1 dB compressed, in coarse steps well below it
 while pin <= 10
   alterparam pin_dbm = $&pin
   reset
@@ -31,7 +31,11 @@ while pin <= 10
     let found = 1
     break
   end
-  let pin = pin + 1
+  if pin < -12
+    let pin = pin + 4
+  else
+    let pin = pin + 1
+  end
 end
 echo "compression_pin_dbm = $&pin"
 if found = 0

@@ -12,11 +12,11 @@ mahsplitgate power sweep
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let pin = -24
+let pin = -20
 let gain_ref = 0
 let past = 0
 
-* one transient a point, 1 dB steps from 4 dB under the reference until 2 dB past compression
+* one transient a point, 2 dB steps up to -14 dBm, then 1 dB steps until 2 dB past compression
 while pin <= 10
   alterparam pin_dbm = $&pin
   reset
@@ -34,7 +34,11 @@ while pin <= 10
   if past >= 2
     break
   end
-  let pin = pin + 1
+  if pin < -14
+    let pin = pin + 2
+  else
+    let pin = pin + 1
+  end
 end
 .endc
 .end

@@ -86,7 +86,7 @@ XCtc tap_c VSS cap_cmim w=82u l=82u
 XCtv VDD VSS cap_cmim w=82u l=82u
 .ends balun_interstage
 
-* output balun, about 200 ohm differential at the drains to 50 ohm
+* output balun, about 170 ohm differential at the drains to 50 ohm
 .subckt balun_output out_p out_n rfout VDD VSS
 Lpa out_p pa_r 1.76n
 Rpa pa_r VDD 2.76
@@ -94,18 +94,18 @@ Lpa_dc pa_r VDD 3.52n
 Lpb VDD pb_r 1.76n
 Rpb pb_r out_n 2.76
 Lpb_dc pb_r out_n 3.52n
-Lsec rfout sec_r 1.56n
+Lsec rfout sec_r 1.8n
 Rsec sec_r VSS 2.45
-Lsec_dc sec_r VSS 3.12n
+Lsec_dc sec_r VSS 3.6n
 Kpp Lpa Lpb 0.7
 Ksa Lpa Lsec 0.7
 Ksb Lpb Lsec 0.7
 
 * primary tuning from each drain to VDD, because a capacitor across the
 * drains would see twice the drain swing
-XCpri_p out_p VDD cap_cmim w=19.6u l=19.6u
-XCpri_n out_n VDD cap_cmim w=19.6u l=19.6u
-XCsec rfout VSS cap_cmim w=32.4u l=32.4u
+XCpri_p out_p VDD cap_cmim w=18u l=18u
+XCpri_n out_n VDD cap_cmim w=18u l=18u
+XCsec rfout VSS cap_cmim w=32u l=32u
 
 * centre-tap decoupling
 XCtap VDD VSS cap_cmim w=82u l=82u

@@ -6,14 +6,14 @@ XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53
 XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
 XMtail c_gate IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 50 uA for the follower, ratio not critical
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
-XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 16 units, 133 uA
+XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=65u l=2u ng=13 ad=12.35p as=13.6p pd=70u ps=78.6u ; 13 units, 108 uA
 XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=165u l=2u ng=33 ad=32.1p as=32.1p pd=182.84u ps=182.84u ; 33 units, the 34th reaches vg_ab through the cascode reference
 XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
-XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA into the CG1 replica
+XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
 
 * set the driver and AB gates
-XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 133 uA for 2.4 mA
+XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 108 uA for 1.95 mA
 XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 283 uA for 4.25 mA, which sets the gain over all-AB mode
 
 * hold the C replica drain at the vg_ab level
@@ -32,15 +32,17 @@ XMfollower VDD loop_in c_gate VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11
 XCcompensation loop_out VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz at typical
 
 * track the stack's threshold for the cascode gates
-* The replicas run at the stack's peak current density (75 uA/um), so the gate
+* The replicas run near the stack's peak current density (75 uA/um), so the
 * levels follow threshold and mobility over process and temperature.
-* gb1: CG1's Vgs at the peak plus 0.45 V for the CS drain
-XMreplica_g1 gb1 gb1 g1_foot VSS sg13_hv_nmos w=2.7u l=0.45u ng=1 ad=0.92p as=0.92p pd=6.08u ps=6.08u ; 200 uA with the gb2 branch, 75 uA/um
-XRg1_foot g1_foot bias_return VSS rppd w=2u l=18u ; 2.3 kohm, 0.45 V at 200 uA
-* gb2: CG1's level plus a second replica and 0.3 of VDD, which the feed from VDD adds
-XRg2_feed VDD gb2 VDD rppd w=2u l=31u ; 4 kohm, 100 uA at 3.3 V
-XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=3.3u l=0.45u ng=1 ad=1.12p as=1.12p pd=7.28u ps=7.28u ; 30 uA/um
-XRg2_foot g2_foot gb1 VSS rppd w=2u l=3.5u ; 0.45 kohm sets the share of VDD near 0.3
+XMreplica_track track track track_foot VSS sg13_hv_nmos w=2.7u l=0.45u ng=1 ad=0.92p as=0.92p pd=6.08u ps=6.08u ; 100 uA plus the gb2 branch, 75 uA/um
+XRtrack_foot track_foot bias_return VSS rppd w=2u l=18u ; 2.3 kohm
+* gb1 sits a PMOS threshold above the tracking level, which leaves the CS
+* drain about 0.4 V at the current peak
+XMshift track track gb1 gb1 sg13_hv_pmos w=160u l=0.45u ng=16 ad=27.2p as=32.6p pd=174.8u ps=208.2u ; 100 uA from the mirror at 0.6 uA/um, in its own nwell
+* gb2: the tracking level, a second replica and about 0.3 of VDD from the feed
+XRg2_feed VDD gb2 VDD rppd w=2u l=25.5u ; 4 kohm
+XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 40 uA/um at typical
+XRg2_foot g2_foot track VSS rppd w=2u l=3.5u ; 0.45 kohm
 
 * ring at 0.94 of VDD, switched off with EN
 XRring_top VDD ring VDD rppd w=2u l=10u ; 1.3 kohm
@@ -81,7 +83,8 @@ Cw_loop_in loop_in VSS 3f
 Cw_gb1 gb1 VSS 3f
 Cw_gb2 gb2 VSS 3f
 Cw_ring ring VSS 3f
-Cw_g1_foot g1_foot VSS 2f
+Cw_track track VSS 2f
+Cw_track_foot track_foot VSS 2f
 Cw_g2_foot g2_foot VSS 2f
 Cw_c_cascode c_cascode VSS 3f
 Cw_c_replica c_replica VSS 3f

@@ -13,13 +13,14 @@ XMc_p s1_p c_p VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.
 XMc_n s1_n c_n VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u
 
 * first common-gate device, isolated p-well tied to its source
-* 600u/120f: knee of 0.3 V at the 45 mA peak
-XMg1_p s2_p g1_p s1_p s1_p sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
-XMg1_n s2_n g1_n s1_n s1_n sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
+* 600u/30f: 20 um fingers keep the isolated wells, and the capacitance
+* they hang on s1 and s2, small; 75 uA/um at the 45 mA peak
+XMg1_p s2_p g1_p s1_p s1_p sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
+XMg1_n s2_n g1_n s1_n s1_n sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
 
 * second common-gate device, isolated p-well tied to its source
-XMg2_p out_p g2_p s2_p s2_p sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
-XMg2_n out_n g2_n s2_n s2_n sg13_hv_nmos w=600u l=0.45u ng=120 ad=114p as=115.5p pd=645.6u ps=656.2u
+XMg2_p out_p g2_p s2_p s2_p sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
+XMg2_n out_n g2_n s2_n s2_n sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
 
 * cross-coupled neutralization of the common-source Cgd
 XCnab_p ab_p s1_n cap_cmim w=6u l=6u

@@ -9,11 +9,11 @@ Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD 
 Xbout out_p out_n RFOUT VDD VSS balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
 
-* wells of the output stack, on the drawn stage's ports
-XIso1_p s1_p ring VSS isolbox l=14u w=64u
-XIso1_n s1_n ring VSS isolbox l=14u w=64u
-XIso2_p s2_p ring VSS isolbox l=14u w=64u
-XIso2_n s2_n ring VSS isolbox l=14u w=64u
+* wells of the output stack, on the drawn stage's ports, sized as drawn
+XIso1_p s1_p ring VSS isolbox l=12.68u w=138.4u
+XIso1_n s1_n ring VSS isolbox l=12.68u w=138.4u
+XIso2_p s2_p ring VSS isolbox l=12.68u w=138.4u
+XIso2_n s2_n ring VSS isolbox l=12.68u w=138.4u
 
 * estimated wire loads between blocks
 Cw_in_p in_p VSS 20f

@@ -188,3 +188,46 @@ def test_sweep_point_names_sort_by_input_power(tmp_path):
     for pin in (-2, -20, -10):
         (tmp_path / f"sweep_{pin}.txt").write_text("x\n")
     assert [pin for pin, _ in benches.sweep_files(str(tmp_path), "sweep")] == [-20, -10, -2]
+
+
+# stack knees
+
+def knee_table(t, drain_peak_ma=50.0):
+    phase = OMEGA * t
+    current = 1e-3 * drain_peak_ma * np.maximum(np.cos(phase), 0.0)
+    return {
+        "time": t,
+        # the stack's current leaves out_p into the winding and the capacitor
+        "i(l.xdut.xbout.lpa)": -0.7 * current,
+        "@r.xdut.xbout.xcpri_p.r1[i]": -0.3 * current,
+        "v(xdut.s1_p)": 0.9 - 0.5 * np.cos(phase),
+        "v(xdut.s2_p)": 2.0 - 1.2 * np.cos(phase),
+        "v(xdut.out_p)": 3.3 - 2.0 * np.cos(phase),
+    }
+
+
+def test_stack_knees_read_the_least_vds_at_the_current_peak():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    knees = benches.stack_knees(knee_table(t))
+    # at the peak each device sits at its trough: 0.4, 0.8 - 0.4 and 1.3 - 0.8
+    assert knees["cs"] == pytest.approx(0.4, abs=1e-3)
+    assert knees["cg1"] == pytest.approx(0.4, abs=1e-3)
+    assert knees["cg2"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_stack_knees_ignore_the_quiet_part_of_the_cycle():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    table = knee_table(t)
+    # a dip of s1 where the stack carries no current must not count
+    off = np.cos(OMEGA * t) < -0.9
+    table["v(xdut.s1_p)"] = np.where(off, 0.05, table["v(xdut.s1_p)"])
+    assert benches.stack_knees(table)["cs"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_stack_knees_without_current_fail():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    table = knee_table(t)
+    table["i(l.xdut.xbout.lpa)"] = np.zeros_like(t)
+    table["@r.xdut.xbout.xcpri_p.r1[i]"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        benches.stack_knees(table)
