@@ -4,7 +4,7 @@
 * mirror IREF onto the PMOS rail
 XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 5 uA a finger, L = 8 um holds the copies within 1 % over Vds
 XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
-XMtail c_gate IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 50 uA for the follower, ratio not critical
+XMtail c_gate IREF VSS VSS sg13_hv_nmos w=100u l=8u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 100 uA for the follower, whose gm sets the C loop's second pole
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
 XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 16 units, 133 uA
 XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=165u l=2u ng=33 ad=32.1p as=32.1p pd=182.84u ps=182.84u ; 33 units, the 34th reaches vg_ab through the cascode reference
@@ -26,10 +26,11 @@ XMreplica_c c_replica c_gate VSS VSS sg13_hv_nmos w=330u l=0.45u ng=66 ad=62.7p 
 * close the C loop through a follower
 * The loop leaves the block at loop_out and comes back at loop_in, which the
 * level above joins, so a testbench can open it without moving its DC.
-* The follower drives the centre tap and loop_out carries the dominant pole. The phase margin stays
-* above 50 degrees at every corner with 10 to 20 pF on vg_c.
-XMfollower VDD loop_in c_gate VSS sg13_hv_nmos w=50u l=0.45u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 1 uA/um, near threshold for gm at low Vgs
-XCcompensation loop_out VSS cap_cmim w=28u l=28u ; 1.2 pF, unity gain near 15 MHz at typical
+* loop_out carries the dominant pole. The second pole is the follower's 1/gm with the select switch
+* against the 10 pF of the centre tap, so the follower runs at 100 uA and the dominant pole is
+* set low enough for a phase margin above 60 degrees at every corner in segmented mode.
+XMfollower VDD loop_in c_gate VSS sg13_hv_nmos w=100u l=0.45u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 1 uA/um, near threshold for gm at low Vgs
+XCcompensation loop_out VSS cap_cmim w=37u l=37u ; 2.1 pF, unity gain near 12 MHz at typical
 
 * track the stack's threshold for the cascode gates
 * The replicas run at the stack's peak current density (75 uA/um), so the gate

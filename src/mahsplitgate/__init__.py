@@ -14,11 +14,12 @@ class NotSettled(MeasurementError):
         self.delta_rel = delta_rel
 
 
-from . import power, stability, stress, sweep, waveform  # noqa: E402
+from . import loop, power, stability, stress, sweep, waveform  # noqa: E402
 
 __all__ = [
     "MeasurementError",
     "NotSettled",
+    "loop",
     "power",
     "stability",
     "stress",

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, power, stability, stress, sweep, waveform
+from . import MeasurementError, loop, power, stability, stress, sweep, waveform
 
 FREQ = 2.5e9
 WINDOW_CYCLES = 10
@@ -282,6 +282,40 @@ def kick(folder):
         emit(f"dm_ring_{label}", worst["dm"])
 
 
+# C-segment bias loop
+
+LOOP_HEADROOM_V = 0.3
+
+
+def loop_bench(folder):
+    vdd = supply_volts()
+    for mode, label in ((1, "segmented"), (0, "all_ab")):
+        stem = os.path.join(folder, f"loop_{mode}")
+
+        # closed-loop operating point
+        level = waveform.read_table(f"{stem}_op.txt", required=("v(loop_out)", "v(xbias.c_gate)", "v(vg_c)"),
+                                    verbose=False)
+        loop_out = float(level["v(loop_out)"][0])
+        print(f"{label}: loop_out {loop_out:.4f} V, c_gate {float(level['v(xbias.c_gate)'][0]):.4f} V, "
+              f"vg_c {float(level['v(vg_c)'][0]):.4f} V", flush=True)
+        # A loop node near a rail means the loop has lost control, so its AC gain says nothing.
+        if not LOOP_HEADROOM_V < loop_out < vdd - LOOP_HEADROOM_V:
+            raise MeasurementError(f"{label}: loop_out sits at {loop_out:.3f} V, within "
+                                   f"{LOOP_HEADROOM_V} V of a rail, so the loop does not regulate")
+
+        # loop gain from the two injections
+        voltage = waveform.read_table(f"{stem}_voltage.txt", required=("v(loop_out)", "v(loop_in)"))
+        current = waveform.read_table(f"{stem}_current.txt", required=("i(vprobe)",))
+        freq = voltage["frequency"]
+        if current["frequency"].shape != freq.shape or not np.allclose(current["frequency"], freq):
+            raise MeasurementError(f"{label}: the two injection runs have different frequencies")
+        gain = loop.from_probe(voltage["v(loop_out)"], voltage["v(loop_in)"], current["i(vprobe)"])
+        margin, unity = loop.margins(freq, gain)
+        print(f"{label}: loop gain {db20(gain[0]):.1f} dB at {freq[0]:.3g} Hz", flush=True)
+        emit(f"pm_{label}_deg", margin)
+        emit(f"ugf_{label}_mhz", unity / 1e6)
+
+
 BENCHES = {
     "tone": tone,
     "sparam": sparam,
@@ -291,6 +325,7 @@ BENCHES = {
     "idle": idle,
     "enable": enable,
     "kick": kick,
+    "loop": loop_bench,
 }
 
 
