@@ -12,16 +12,32 @@ mahsplitgate segmented against all-AB
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let mode = 1
+
+* Every control vector is made here, before the first analysis, because a
+* vector made later lives in that analysis's plot and is lost with it.
+let state = 1
+let pin = 0
+let pout = 0
+let gain = 0
+let gain_last = 0
+let gain_ref = 0
+let pout_ref = 0
+let past = 0
+let op1db = 0
+let op1db_segmented = 0
+let lowest = 0
+let fine = 0
 
 * segmented first, then all class AB
-while mode >= 0
-  if mode = 0
+while state >= 0
+  if state = 0
     alterparam mode_level = 0
   end
 
-  * power sweep, 1 dB steps from 4 dB under the reference until 2 dB past compression
-  let pin = -24
+  * upward in 1 dB steps until 2 dB past compression
+  * Segmented mode starts 4 dB under the -20 dBm reference, all-AB mode at it,
+  * and all-AB mode fills in below the reference afterwards.
+  let pin = -20 - 4*state
   let gain_ref = 0
   let past = 0
   while pin <= 10
@@ -29,21 +45,60 @@ while mode >= 0
     reset
     save v(RFOUT) i(Vsupply)
     tran 5p 60n 0 5p
-    wrdata modes_{$&mode}_{$&pin}.txt v(RFOUT) i(Vsupply)
+    wrdata modes_{$&state}_{$&pin}.txt v(RFOUT) i(Vsupply)
     meas tran vpp pp v(RFOUT) from=56n to=60n
-    let gain = 20*log10(vpp/2/sqrt(1e-3*100)) - pin
+    let pout = 20*log10(vpp/2/sqrt(1e-3*100))
+    let gain = pout - pin
     if pin = -20
       let gain_ref = gain
+      let pout_ref = pout
     end
     if gain < gain_ref - 1
+      if past = 0
+        let op1db = pin - 1 + (gain_last - gain_ref + 1)/(gain_last - gain) + gain_ref - 1
+      end
       let past = past + 1
     end
     if past >= 2
       break
     end
+    let gain_last = gain
     let pin = pin + 1
   end
-  let mode = mode - 1
+  echo "mode $&state: OP1dB near $&op1db dBm from the peak-to-peak output"
+  * a segmented sweep without compression leaves the all-AB floor to its own OP1dB
+  if state = 1
+    let op1db_segmented = op1db
+    if past = 0
+      let op1db_segmented = 1000
+    end
+  end
+
+  * all-AB mode downward from the reference
+  * Steps are 1 dB down to 1 dB under both back-off points, where PAE is
+  * interpolated, then 2 dB down to 10.5 dB under its own OP1dB. The 0.5 dB
+  * covers the peak-to-peak estimate, which the post replaces by the DFT.
+  if (state = 0) & (past > 0)
+    let lowest = min(op1db - 10.5, op1db_segmented - 7)
+    let fine = min(op1db, op1db_segmented) - 7
+    let pin = -20
+    let pout = pout_ref
+    while (pout > lowest) & (pin > -50)
+      if pout > fine
+        let pin = pin - 1
+      else
+        let pin = pin - 2
+      end
+      alterparam pin_dbm = $&pin
+      reset
+      save v(RFOUT) i(Vsupply)
+      tran 5p 60n 0 5p
+      wrdata modes_{$&state}_{$&pin}.txt v(RFOUT) i(Vsupply)
+      meas tran vpp pp v(RFOUT) from=56n to=60n
+      let pout = 20*log10(vpp/2/sqrt(1e-3*100))
+    end
+  end
+  let state = state - 1
 end
 .endc
 .end

@@ -188,3 +188,40 @@ def test_sweep_point_names_sort_by_input_power(tmp_path):
     for pin in (-2, -20, -10):
         (tmp_path / f"sweep_{pin}.txt").write_text("x\n")
     assert [pin for pin, _ in benches.sweep_files(str(tmp_path), "sweep")] == [-20, -10, -2]
+
+
+# segment balance
+
+def write_balance_op(path, ab=(4.2e-3, 4.0e-3), c=(7.5e-6, 6.5e-6)):
+    names = ["vdd", "ids_ab_p", "ids_ab_n", "ids_c_p", "ids_c_n", "gm_c_p", "vth_c_p", "gate_c"]
+    values = [3.3, ab[0], ab[1], c[0], c[1], c[0] / 0.036, 0.619, 0.506]
+    path.write_text("".join(f" {name:<14}" for name in names) + "\n"
+                    + "".join(f" {value: .7e}" for value in values) + "\n")
+
+
+def test_balance_reads_segment_currents_and_gain(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write_balance_op(tmp_path / "balance_op.txt")
+    t = np.linspace(0, 40e-9, 40 * 200 + 1)
+    write_table(tmp_path / "balance.txt", tone_columns(t, 10.0))
+    benches.balance(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # 0.2 mA over a mean of 4.1 mA, 1 uA over a mean of 7 uA
+    assert float(printed["ab_imbalance_pct"]) == pytest.approx(100 * 0.2 / 4.1, rel=1e-3)
+    assert float(printed["c_imbalance_pct"]) == pytest.approx(100 / 7, rel=1e-3)
+    assert float(printed["c_n_ua"]) == pytest.approx(6.5, rel=1e-3)
+    assert float(printed["gain_db"]) == pytest.approx(26.02, abs=0.01)
+
+
+def test_balance_with_a_dead_segment_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write_balance_op(tmp_path / "balance_op.txt", c=(7.5e-6, 0.0))
+    with pytest.raises(MeasurementError, match="positive"):
+        benches.balance(str(tmp_path))
+
+
+def test_balance_without_its_tone_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write_balance_op(tmp_path / "balance_op.txt")
+    with pytest.raises(MeasurementError, match="no such file"):
+        benches.balance(str(tmp_path))

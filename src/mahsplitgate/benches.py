@@ -156,15 +156,26 @@ def sweep_bench(folder):
 
 # mode comparison
 
+ALL_AB_DEPTH_DB = 10.0
+
+
 def modes(folder):
     vdd = supply_volts()
-    curves = {}
-    for mode, label in ((1, "segmented"), (0, "all_ab")):
-        curve, _ = read_sweep(folder, f"modes_{mode}", vdd)
+    segmented, _ = read_sweep(folder, "modes_1", vdd)
+    all_ab, _ = read_sweep(folder, "modes_0", vdd)
+
+    # The benefit goes first, so that a figure failing below leaves it printed.
+    emit("pae_backoff_gain_pts", sweep.mode_benefit(segmented, all_ab))
+    for label, curve in (("segmented", segmented), ("all_ab", all_ab)):
         emit(f"op1db_{label}_dbm", curve.op1db())
         emit(f"pae_backoff_{label}_pct", curve.pae_backoff())
-        curves[label] = curve
-    emit("pae_backoff_gain_pts", sweep.mode_benefit(curves["segmented"], curves["all_ab"]))
+
+    # check the all-AB sweep reached far enough down
+    depth = all_ab.op1db() - all_ab.pout[0]
+    print(f"all_ab: first point {depth:.2f} dB under its own OP1dB", flush=True)
+    if depth < ALL_AB_DEPTH_DB:
+        raise MeasurementError(f"the all-AB sweep starts {depth:.2f} dB under its own OP1dB, "
+                               f"{ALL_AB_DEPTH_DB:g} dB are needed")
 
 
 # device voltages
@@ -282,6 +293,41 @@ def kick(folder):
         emit(f"dm_ring_{label}", worst["dm"])
 
 
+# segment balance under mismatch
+
+SEGMENTS = ("ab_p", "ab_n", "c_p", "c_n")
+
+
+def imbalance_pct(p, n):
+    """Difference of two currents over their mean, in percent."""
+    if not (p > 0 and n > 0):
+        raise MeasurementError(f"segment currents must be positive, got {p:.4g} and {n:.4g} A")
+    return 200.0 * abs(p - n) / (p + n)
+
+
+def balance(folder):
+    vdd = supply_volts()
+    level = waveform.read_table(os.path.join(folder, "balance_op.txt"), verbose=False,
+                                required=tuple(f"ids_{name}" for name in SEGMENTS) + ("gm_c_p", "vth_c_p", "gate_c"))
+    current = {name: float(level[f"ids_{name}"][0]) for name in SEGMENTS}
+
+    # segment currents and their imbalance
+    emit("ab_p_ma", 1e3 * current["ab_p"])
+    emit("ab_n_ma", 1e3 * current["ab_n"])
+    emit("c_p_ua", 1e6 * current["c_p"])
+    emit("c_n_ua", 1e6 * current["c_n"])
+    emit("ab_imbalance_pct", imbalance_pct(current["ab_p"], current["ab_n"]))
+    emit("c_imbalance_pct", imbalance_pct(current["c_p"], current["c_n"]))
+    gap = float(level["vth_c_p"][0] - level["gate_c"][0])
+    slope = current["c_p"] / float(level["gm_c_p"][0])
+    print(f"C gate {1e3 * gap:.1f} mV under threshold, current rises by e every {1e3 * slope:.1f} mV", flush=True)
+
+    # gain of the -20 dBm tone
+    table = waveform.read_table(os.path.join(folder, "balance.txt"),
+                                required=("v(rfin)", "v(rfout)", "i(vsupply)"))
+    emit("gain_db", tone_point(table, -20.0, vdd).gain_db)
+
+
 # C-segment bias loop
 
 LOOP_HEADROOM_V = 0.3
@@ -326,6 +372,7 @@ BENCHES = {
     "enable": enable,
     "kick": kick,
     "loop": loop_bench,
+    "balance": balance,
 }
 
 
