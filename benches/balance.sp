@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* segment currents at the operating point
+* read the segment currents at the operating point
 * No node of the amplifier is bistable, so an operating point that ngspice
 * reaches by its transient fallback is still the right one.
 op
@@ -26,7 +26,7 @@ let vth_c_p = @n.xdut.xout.xmc_p.nsg13_hv_nmos[vth]
 let gate_c = v(xdut.vg_c)
 wrdata balance_op.txt ids_ab_p ids_ab_n ids_c_p ids_c_n gm_c_p vth_c_p gate_c
 
-* -20 dBm tone, 100 cycles
+* run the -20 dBm tone for 100 cycles
 save v(RFIN) v(RFOUT) i(Vsupply)
 tran 5p 40n 0 5p
 wrdata balance.txt v(RFIN) v(RFOUT) i(Vsupply)

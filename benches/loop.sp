@@ -2,7 +2,7 @@ mahsplitgate loop gain of the C-segment bias loop
 
 .include ../circuits/baluns.spice
 
-* supply, reference and pins as in pins.spice
+* feed supply, reference and pins as pins.spice does
 .param en_level={vdd} mode_level={vdd}
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
@@ -15,7 +15,7 @@ Rmode mode_drive MODE 1k
 Rsource RFIN 0 50
 Rload RFOUT 0 50
 
-* blocks wired as in pa_top, with the C loop opened
+* wire the blocks as pa_top does, with the C loop open
 Xbin RFIN in_p in_n vg_driver VSS balun_input
 Xdrv in_p in_n drv_p drv_n VDD VSS bias_return pa_driver
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS balun_interstage
@@ -24,13 +24,13 @@ Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring loop_out loop_in bias_return V
 Xbout out_p out_n RFOUT VDD VSS balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
 
-* wells of the output stack
+* place the wells of the output stack
 XIso1_p s1_p ring VSS isolbox l=14u w=64u
 XIso1_n s1_n ring VSS isolbox l=14u w=64u
 XIso2_p s2_p ring VSS isolbox l=14u w=64u
 XIso2_n s2_n ring VSS isolbox l=14u w=64u
 
-* wire loads between blocks
+* load the nets between blocks
 Cw_in_p in_p VSS 20f
 Cw_in_n in_n VSS 20f
 Cw_drv_p drv_p VSS 40f
@@ -49,7 +49,7 @@ Cw_gb1 gb1 VSS 30f
 Cw_gb2 gb2 VSS 30f
 Cw_ring ring VSS 30f
 
-* loop probe
+* probe the loop
 * The 0 V source joins loop_out to loop_in, so the operating point is that of
 * the closed loop. Voltage injection runs with Vprobe at 1 V AC, current
 * injection with Iprobe at 1 A AC into loop_out.
@@ -64,24 +64,24 @@ set wr_vecnames
 option numdgt=7
 let state = 1
 
-* segmented first, then all class AB
+* run segmented first, then all class AB
 while state >= 0
   if state = 0
     alterparam mode_level = 0
     reset
   end
 
-  * operating point of the closed loop
+  * record the closed loop's operating point
   op
   wrdata loop_{$&state}_op.txt v(loop_out) v(xbias.c_gate) v(vg_c) v(vg_ab)
 
-  * voltage injection
+  * inject a voltage
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 40 1k 3g
   wrdata loop_{$&state}_voltage.txt v(loop_out) v(loop_in)
 
-  * current injection
+  * inject a current
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 40 1k 3g

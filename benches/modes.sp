@@ -28,13 +28,13 @@ let op1db_segmented = 0
 let lowest = 0
 let fine = 0
 
-* segmented first, then all class AB
+* run segmented first, then all class AB
 while state >= 0
   if state = 0
     alterparam mode_level = 0
   end
 
-  * upward in 1 dB steps until 2 dB past compression
+  * step up by 1 dB until 2 dB past compression
   * Segmented mode starts 4 dB under the -20 dBm reference, all-AB mode at it,
   * and all-AB mode fills in below the reference afterwards.
   let pin = -20 - 4*state
@@ -66,7 +66,7 @@ while state >= 0
     let pin = pin + 1
   end
   echo "mode $&state: OP1dB near $&op1db dBm from the peak-to-peak output"
-  * a segmented sweep without compression leaves the all-AB floor to its own OP1dB
+  * leave the all-AB floor to its own OP1dB if segmented mode never compressed
   if state = 1
     let op1db_segmented = op1db
     if past = 0
@@ -74,7 +74,7 @@ while state >= 0
     end
   end
 
-  * all-AB mode downward from the reference
+  * step all-AB mode down from the reference
   * Steps are 1 dB down to 1 dB under both back-off points, where PAE is
   * interpolated, then 2 dB down to 10.5 dB under its own OP1dB. The 0.5 dB
   * covers the peak-to-peak estimate, which the post replaces by the DFT.

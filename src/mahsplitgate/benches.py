@@ -311,7 +311,7 @@ def balance(folder):
                                 required=tuple(f"ids_{name}" for name in SEGMENTS) + ("gm_c_p", "vth_c_p", "gate_c"))
     current = {name: float(level[f"ids_{name}"][0]) for name in SEGMENTS}
 
-    # segment currents and their imbalance
+    # print segment currents and their imbalance
     emit("ab_p_ma", 1e3 * current["ab_p"])
     emit("ab_n_ma", 1e3 * current["ab_n"])
     emit("c_p_ua", 1e6 * current["c_p"])
@@ -322,7 +322,7 @@ def balance(folder):
     slope = current["c_p"] / float(level["gm_c_p"][0])
     print(f"C gate {1e3 * gap:.1f} mV under threshold, current rises by e every {1e3 * slope:.1f} mV", flush=True)
 
-    # gain of the -20 dBm tone
+    # measure the -20 dBm tone
     table = waveform.read_table(os.path.join(folder, "balance.txt"),
                                 required=("v(rfin)", "v(rfout)", "i(vsupply)"))
     emit("gain_db", tone_point(table, -20.0, vdd).gain_db)
@@ -338,7 +338,7 @@ def loop_bench(folder):
     for mode, label in ((1, "segmented"), (0, "all_ab")):
         stem = os.path.join(folder, f"loop_{mode}")
 
-        # closed-loop operating point
+        # check the closed-loop operating point
         level = waveform.read_table(f"{stem}_op.txt", required=("v(loop_out)", "v(xbias.c_gate)", "v(vg_c)"),
                                     verbose=False)
         loop_out = float(level["v(loop_out)"][0])
@@ -349,7 +349,7 @@ def loop_bench(folder):
             raise MeasurementError(f"{label}: loop_out sits at {loop_out:.3f} V, within "
                                    f"{LOOP_HEADROOM_V} V of a rail, so the loop does not regulate")
 
-        # loop gain from the two injections
+        # combine the two injections
         voltage = waveform.read_table(f"{stem}_voltage.txt", required=("v(loop_out)", "v(loop_in)"))
         current = waveform.read_table(f"{stem}_current.txt", required=("i(vprobe)",))
         freq = voltage["frequency"]

@@ -58,7 +58,7 @@ def margins(freq, gain):
     if np.any(gain == 0):
         raise MeasurementError("loop gain is zero at some frequency")
 
-    # magnitude and unwrapped phase
+    # unwrap the phase
     level = np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) > 90.0:
