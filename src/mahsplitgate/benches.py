@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, power, stability, stress, sweep, waveform
+from . import MeasurementError, loop, power, stability, stress, sweep, waveform
 
 FREQ = 2.5e9
 WINDOW_CYCLES = 10
@@ -188,15 +188,26 @@ def stage(folder):
 
 # mode comparison
 
+ALL_AB_DEPTH_DB = 10.0
+
+
 def modes(folder):
     vdd = supply_volts()
-    curves = {}
-    for mode, label in ((1, "segmented"), (0, "all_ab")):
-        curve, _ = read_sweep(folder, f"modes_{mode}", vdd)
+    segmented, _ = read_sweep(folder, "modes_1", vdd)
+    all_ab, _ = read_sweep(folder, "modes_0", vdd)
+
+    # The benefit goes first, so that a figure failing below leaves it printed.
+    emit("pae_backoff_gain_pts", sweep.mode_benefit(segmented, all_ab))
+    for label, curve in (("segmented", segmented), ("all_ab", all_ab)):
         emit(f"op1db_{label}_dbm", curve.op1db())
         emit(f"pae_backoff_{label}_pct", curve.pae_backoff())
-        curves[label] = curve
-    emit("pae_backoff_gain_pts", sweep.mode_benefit(curves["segmented"], curves["all_ab"]))
+
+    # check the all-AB sweep reached far enough down
+    depth = all_ab.op1db() - all_ab.pout[0]
+    print(f"all_ab: first point {depth:.2f} dB under its own OP1dB", flush=True)
+    if depth < ALL_AB_DEPTH_DB:
+        raise MeasurementError(f"the all-AB sweep starts {depth:.2f} dB under its own OP1dB, "
+                               f"{ALL_AB_DEPTH_DB:g} dB are needed")
 
 
 # device voltages
@@ -314,6 +325,75 @@ def kick(folder):
         emit(f"dm_ring_{label}", worst["dm"])
 
 
+# segment balance under mismatch
+
+SEGMENTS = ("ab_p", "ab_n", "c_p", "c_n")
+
+
+def imbalance_pct(p, n):
+    """Difference of two currents over their mean, in percent."""
+    if not (p > 0 and n > 0):
+        raise MeasurementError(f"segment currents must be positive, got {p:.4g} and {n:.4g} A")
+    return 200.0 * abs(p - n) / (p + n)
+
+
+def balance(folder):
+    vdd = supply_volts()
+    level = waveform.read_table(os.path.join(folder, "balance_op.txt"), verbose=False,
+                                required=tuple(f"ids_{name}" for name in SEGMENTS) + ("gm_c_p", "vth_c_p", "gate_c"))
+    current = {name: float(level[f"ids_{name}"][0]) for name in SEGMENTS}
+
+    # print segment currents and their imbalance
+    emit("ab_p_ma", 1e3 * current["ab_p"])
+    emit("ab_n_ma", 1e3 * current["ab_n"])
+    emit("c_p_ua", 1e6 * current["c_p"])
+    emit("c_n_ua", 1e6 * current["c_n"])
+    emit("ab_imbalance_pct", imbalance_pct(current["ab_p"], current["ab_n"]))
+    emit("c_imbalance_pct", imbalance_pct(current["c_p"], current["c_n"]))
+    gap = float(level["vth_c_p"][0] - level["gate_c"][0])
+    slope = current["c_p"] / float(level["gm_c_p"][0])
+    print(f"C gate {1e3 * gap:.1f} mV under threshold, current rises by e every {1e3 * slope:.1f} mV", flush=True)
+
+    # measure the -20 dBm tone
+    table = waveform.read_table(os.path.join(folder, "balance.txt"),
+                                required=("v(rfin)", "v(rfout)", "i(vsupply)"))
+    emit("gain_db", tone_point(table, -20.0, vdd).gain_db)
+
+
+# C-segment bias loop
+
+LOOP_HEADROOM_V = 0.3
+
+
+def loop_bench(folder):
+    vdd = supply_volts()
+    for mode, label in ((1, "segmented"), (0, "all_ab")):
+        stem = os.path.join(folder, f"loop_{mode}")
+
+        # check the closed-loop operating point
+        level = waveform.read_table(f"{stem}_op.txt", required=("v(loop_out)", "v(xbias.c_gate)", "v(vg_c)"),
+                                    verbose=False)
+        loop_out = float(level["v(loop_out)"][0])
+        print(f"{label}: loop_out {loop_out:.4f} V, c_gate {float(level['v(xbias.c_gate)'][0]):.4f} V, "
+              f"vg_c {float(level['v(vg_c)'][0]):.4f} V", flush=True)
+        # A loop node near a rail means the loop has lost control, so its AC gain says nothing.
+        if not LOOP_HEADROOM_V < loop_out < vdd - LOOP_HEADROOM_V:
+            raise MeasurementError(f"{label}: loop_out sits at {loop_out:.3f} V, within "
+                                   f"{LOOP_HEADROOM_V} V of a rail, so the loop does not regulate")
+
+        # combine the two injections
+        voltage = waveform.read_table(f"{stem}_voltage.txt", required=("v(loop_out)", "v(loop_in)"))
+        current = waveform.read_table(f"{stem}_current.txt", required=("i(vprobe)",))
+        freq = voltage["frequency"]
+        if current["frequency"].shape != freq.shape or not np.allclose(current["frequency"], freq):
+            raise MeasurementError(f"{label}: the two injection runs have different frequencies")
+        gain = loop.from_probe(voltage["v(loop_out)"], voltage["v(loop_in)"], current["i(vprobe)"])
+        margin, unity = loop.margins(freq, gain)
+        print(f"{label}: loop gain {db20(gain[0]):.1f} dB at {freq[0]:.3g} Hz", flush=True)
+        emit(f"pm_{label}_deg", margin)
+        emit(f"ugf_{label}_mhz", unity / 1e6)
+
+
 BENCHES = {
     "tone": tone,
     "sparam": sparam,
@@ -324,6 +404,8 @@ BENCHES = {
     "enable": enable,
     "kick": kick,
     "stage": stage,
+    "loop": loop_bench,
+    "balance": balance,
 }
 
 
