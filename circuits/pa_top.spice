@@ -10,10 +10,10 @@ Xbout out_p out_n RFOUT VDD VSS balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
 
 * wells of the output stack, on the drawn stage's ports, sized as drawn
-XIso1_p s1_p ring VSS isolbox l=12.68u w=138.4u
-XIso1_n s1_n ring VSS isolbox l=12.68u w=138.4u
-XIso2_p s2_p ring VSS isolbox l=12.68u w=138.4u
-XIso2_n s2_n ring VSS isolbox l=12.68u w=138.4u
+XIso1_p s1_p ring VSS isolbox l=17.68u w=55.4u
+XIso1_n s1_n ring VSS isolbox l=17.68u w=55.4u
+XIso2_p s2_p ring VSS isolbox l=17.68u w=55.4u
+XIso2_n s2_n ring VSS isolbox l=17.68u w=55.4u
 
 * estimated wire loads between blocks
 Cw_in_p in_p VSS 20f
