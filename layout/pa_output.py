@@ -471,6 +471,9 @@ class FloorPlan:
         # place the bias straps beyond the wells, nested so that the channel under the cell crosses none
         names = ["ring", "gb1", "gb2", "VDD"]
         outer = max(device["outer"] for devices in self.stack.values() for device in devices.values())
+
+        # keep the straps off the row, whose VSS sheet and drain bands are on Metal4 too
+        outer = max(outer, (self.row[1] - self.row[0]) / 2 + 1.0)
         strap = {name: (outer + 3.0 + 3.0 * k, outer + 5.0 + 3.0 * k) for k, name in enumerate(names)}
         y_top = self.out_top + 1.0
         channel_top = self.ring_cap_bottom - 2.6
@@ -535,12 +538,19 @@ class FloorPlan:
                 # set the gate capacitor beside its well, top plate on the gate line
                 capacitor = next(name for name in self.devices if name.startswith("Cg") and self.nodes(name)[0] == gate)
                 size = self.size(capacitor)
+                returns = self.nodes(capacitor)[1]
                 y_cap = min(column_top - size[1] - 0.6, y_gate - 2.0)
+
+                # hang a capacitor that returns to VSS low enough to land on the row's sheet
+                if returns == "VSS":
+                    y_cap = min(y_cap, self.vss[0] - 1.0)
+                if y_cap + size[1] < y_gate + 1.8:
+                    raise RuntimeError(f"{capacitor} does not reach the gate line of {device['name']}")
                 self.mim(side, capacitor, mim_u, y_cap)
                 side.stack("m2", "tm1", mim_u - 4.2, y_gate - 1.2, mim_u - 1.8, y_gate + 1.2)
                 side.box("tm1", mim_u - 4.2, y_gate - 1.2, mim_u + 2.0, y_gate + 1.2)
                 column_top = y_cap - 4.2
-                caps[level] = (y_cap, size, self.nodes(capacitor)[1])
+                caps[level] = (y_cap, size, returns)
 
             # return the gate capacitors: VDD over the resistor column, VSS from the row's sheet
             for level, (y_cap, size, returns) in caps.items():
