@@ -150,8 +150,8 @@ scanning the ``stress`` run folders of the same run with
 Area
 ----
 
-The drawn output stage measures 353.0 by 135.8 um (47923 um2, ``signoff run
-signoff/pa_output.toml`` on commit 57ca173). Its floor plan is described in
+The drawn output stage measures 295.3 by 145.8 um (43040 um2, ``signoff run
+signoff/pa_output.toml`` on commit ffc0671). Its floor plan is described in
 the layout guide. The other blocks are not drawn yet.
 
 Limits of this release

@@ -10,7 +10,7 @@ by device name, so a resized device is redrawn when you run it again.
 .. figure:: pa_output_layout.png
 
    Wells, active, poly, metals and MIM of ``build/gds/pa_output.gds``, drawn
-   by ``make layout-plot`` on commit 57ca173. The p side is on the left.
+   by ``make layout-plot`` on commit ffc0671. The p side is on the left.
 
 Floor plan
 ----------
@@ -38,29 +38,37 @@ and Metal4 over the row, and a substrate tie runs along the top of the row.
 The drains rise on Metal2 to two bands on Metal3 and Metal4, s1_p below and
 s1_n above.
 
-Above the row, CG1 and CG2 of each side (120 fingers each) sit in their own
-isolated wells, drawn with the kit's isolbox and its ring of contacts. A
-p-tap along the top of each device ties its well to its end source strips, so
-the body is on the source. Each source sheet reaches down to the band or bus
-below it, and the drains rise to a bus above the well (s2, then out). The
-bands and buses are 6 um wide on Metal3 and doubled on Metal4, because the
-drain and source paths carry peaks of 50 mA. The left CG1 reaches s1_p across
+Above the row, CG1 and CG2 of each side (60 fingers of 10 um each) sit in
+their own isolated wells, drawn with the kit's isolbox and its ring of
+contacts. Each isolbox measures 55.4 by 17.68 um outside. A p-tap along the
+top of each device ties its well to its end source strips, so the body is on
+the source. Each source sheet reaches down to the band or bus below it, and
+the drains rise to a bus above the well (s2, then out). The bands and buses
+are 6 um wide on Metal3 and doubled on Metal4, because the drain and source
+paths carry peaks of 50 mA. The left CG1 reaches s1_p across
 the s1_n band on narrow Metal4 fingers, and that half of the s1_n band stays
 on Metal3 alone, which keeps the coupling between the two drain bands near
-70 fF.
+66 fF.
 
 The four neutralization capacitors sit symmetrically about the centre line.
 The two on the left share a bottom plate that rises on Metal5 to s1_p, the two
 on the right share one on s1_n, and each top plate rises on TopMetal1 to the
 gate bus of the opposite side. Each gate line of the stack leaves its well on
 Metal2 towards the end column, where the feed resistor hangs from it and the
-gate capacitor beside the well lands its top plate on it. CG1's capacitor
-returns to the VSS sheet and CG2's to the VDD strap. The feed resistors of CG2
-sit in an nwell tapped to VDD, those of CG1 over the substrate.
+gate capacitor beside the well lands its top plate on it. CG2's capacitor
+hangs from the top of the column and returns to the VDD strap. CG1's capacitor
+is placed low enough that the VSS sheet, carried out on Metal3, reaches its
+bottom plate, and the script stops if either capacitor misses its gate line.
+The feed resistors of CG2 sit in an nwell tapped to VDD, those of CG1 over the
+substrate.
 
 The ring, gb1, gb2 and VDD run as nested Metal4 straps up both ends and join
-in the channel under the cell, so no strap crosses another. Cdb1 stands at the
-left end, Cdb2 at the right end and Cdr at the bottom centre.
+in the channel under the cell, so no strap crosses another. The straps stand
+beyond the wells and beyond the common-source row, whichever reaches further,
+because the row's VSS sheet and drain bands are on Metal4 as well. With the
+present sizes the row is the wider, so the gate lines and the ring taps of the
+wells cross a gap of about 20 um to reach them. Cdb1 stands at the left end,
+Cdb2 at the right end and Cdr at the bottom centre.
 
 Ports
 -----
@@ -98,11 +106,12 @@ Isolated wells
 
 The isolboxes of the stack are not devices of this cell. Sign-off can neither
 compare nor extract the kit's isolbox inside a drawn cell, so the isolboxes
-sit one level up, in pa_top and in the stage bench, on the ports s1, s2 and
-ring. The drawn wells stay in the layout, and Magic extracts each one as its
-own p-well joined to its source through the tie, inside a ring that is a net
-through its contacts. The well junctions are therefore simulated from the
-level above and not compared by LVS.
+sit one level up, in pa_top and in the stage and loop benches, on the ports
+s1, s2 and ring, and must be given the drawn outer size. The drawn wells stay
+in the layout, and Magic extracts each one as its own p-well joined to its
+source through the tie, inside a ring that is a net through its contacts. The
+well junctions are therefore simulated from the level above and not compared
+by LVS.
 
 LVS catches a missing nBuLay, which shorts a source to the substrate, but not a
 ring whose contacts miss its NWell. Such a ring shows only as a floating node
@@ -136,7 +145,7 @@ and the two sides must have the same counts.
 Results
 -------
 
-.. list-table:: ``signoff run signoff/pa_output.toml --only drc,lvs,pex,faults`` on commit 57ca173
+.. list-table:: ``signoff run signoff/pa_output.toml --only drc,lvs,pex,faults`` on commit ffc0671
    :header-rows: 1
 
    * - Check
@@ -146,9 +155,9 @@ Results
    * - LVS, Magic and netgen
      - 23 devices and 15 ports match
    * - area
-     - 47923 um2 (353.0 by 135.8 um)
+     - 43040 um2 (295.3 by 145.8 um)
    * - wiring capacitance
-     - 1918 fF
+     - 1744 fF
    * - planted layout fault
      - caught by LVS
 
@@ -162,27 +171,27 @@ over all its coupling capacitors, from ``signoff extract`` on the same commit.
      - p side
      - n side
    * - s1
-     - 402
-     - 409
+     - 374
+     - 384
    * - s2
-     - 360
-     - 360
+     - 311
+     - 311
    * - out
-     - 172
-     - 172
+     - 146
+     - 146
    * - ab
      - 74
-     - 81
+     - 82
    * - c
      - 118
      - 124
    * - g1
-     - 109
-     - 108
+     - 93
+     - 92
    * - g2
-     - 107
-     - 107
+     - 90
+     - 90
 
-VSS sees 705 fF, ring 170 fF, VDD 101 fF, gb1 76 fF and gb2 77 fF. The stage
+VSS sees 672 fF, ring 135 fF, VDD 97 fF, gb1 72 fF and gb2 72 fF. The stage
 row (stage_op1db) waits for the stage bench, which simulates the extracted
 netlist.
