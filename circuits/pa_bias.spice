@@ -6,14 +6,14 @@ XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53
 XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
 XMtail c_gate IREF VSS VSS sg13_hv_nmos w=100u l=8u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 100 uA for the follower, whose gm sets the C loop's second pole
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
-XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=65u l=2u ng=13 ad=12.35p as=13.6p pd=70u ps=78.6u ; 13 units, 108 uA
+XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 16 units, 133 uA
 XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=165u l=2u ng=33 ad=32.1p as=32.1p pd=182.84u ps=182.84u ; 33 units, the 34th reaches vg_ab through the cascode reference
 XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
 XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
 
 * set the driver and AB gates
-XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 108 uA for 1.95 mA
+XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 133 uA for 2.4 mA
 XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 283 uA for 4.25 mA, which sets the gain over all-AB mode
 
 * hold the C replica drain at the vg_ab level

@@ -13,7 +13,7 @@ XMc_p s1_p c_p VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.
 XMc_n s1_n c_n VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u
 
 * first common-gate device, isolated p-well tied to its source
-* 600u/30f: 20 um fingers keep the isolated wells, and the capacitance
+* 600u/60f: 10 um fingers keep the isolated wells, and the capacitance
 * they hang on s1 and s2, small; 75 uA/um at the 45 mA peak
 XMg1_p s2_p g1_p s1_p s1_p sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
 XMg1_n s2_n g1_n s1_n s1_n sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
