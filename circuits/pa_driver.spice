@@ -22,10 +22,10 @@ XCn_n in_n sd_p cap_cmim w=4.9u l=4.9u
 
 * bias ladder, switched off with EN through bias_return
 * ring 0.9, cascode gate 0.7 of VDD
-* 4.5 kohm in all, under 1 kohm Thevenin at the gate for 0.7 mA
-XRl0 VDD ring VSS rppd w=2u l=3.2u
-XRl1 ring gcg VSS rppd w=2u l=6.6u
-XRl2 gcg bias_return VSS rppd w=2u l=24u
+* 5.1 kohm in all, about 1.1 kohm Thevenin at the gate for 0.65 mA
+XRl0 VDD ring VSS rppd w=2u l=3.6u
+XRl1 ring gcg VSS rppd w=2u l=7.5u
+XRl2 gcg bias_return VSS rppd w=2u l=27.1u
 XCg gcg VSS cap_cmim w=30u l=30u
 XRf_p gcg gcg_p VSS rppd w=2u l=8u
 XRf_n gcg gcg_n VSS rppd w=2u l=8u

@@ -137,3 +137,107 @@ kind of cases.
      - pa_bias senses the IREF pin and shuts its mirror and empties the C
        loop when the reference stops.
      - ``enable`` rows ``off_current`` and ``gates_off`` at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first whole amplifier was measured again with decks written outside the
+project. Each finding below is covered by a bench of the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - OP1dB was 12.41 dBm and its PAE 14.9 % at ss_hot, because the stack
+       ran in triode at the current peak with its cascode gates at fixed
+       fractions of VDD.
+     - high
+     - The cascode gates come from replicas that track threshold (gb1 from a
+       replica at the peak current density and a PMOS level shift, gb2 from a
+       second replica fed from VDD), CG1 and CG2 are 600 um in 10 um fingers,
+       and the output load line is 170 ohm. The attempts are recorded in
+       :doc:`notes/slow_corner_compression`.
+     - ``sweep`` at every corner, which also prints the least Vds of each
+       stacked device while it carries more than half its peak current
+       (``knee_cs_v``, ``knee_cg1_v``, ``knee_cg2_v``).
+   * - The C-segment bias loop had no stability check and rang for two to
+       three crossings after an RF burst.
+     - medium
+     - The follower and its tail run at twice the current and the
+       compensation capacitor is 2.1 pF, which raises the phase margin to
+       63 degrees or more (:doc:`notes/c_loop_margin`). The ``idle`` bench
+       stands for the loop's start-up, because it ramps the supply and the
+       reference from zero and requires the supply current to settle.
+     - ``loop`` rows ``loop_margin_segmented`` and ``loop_margin_all_ab`` at
+       every corner; ``idle`` for start-up.
+   * - ``modes`` failed at ss_cold and ff_cold, because the all-AB sweep began
+       above its own back-off point and the post stopped before it printed
+       the benefit.
+     - medium
+     - The all-AB sweep starts low enough to reach 10 dB under its own
+       OP1dB, and the benefit is printed first.
+     - ``modes``, one run at every corner recorded in
+       :doc:`notes/segmentation_benefit`.
+   * - The datasheet gave the C-segment bias as 0.05 uA/um, where pa_bias
+       sets 0.025 uA/um.
+     - low
+     - The datasheet now gives 0.025 uA/um, as the comment in pa_bias does.
+     - Reading of both documents.
+   * - With bond-wire inductance on the supply and ground pins, the amplifier
+       oscillated near 2.4 GHz in all-AB mode and, under drive, at ff_cold
+       in segmented mode.
+     - high
+     - See :doc:`notes/package_stability`.
+     - ``package`` rows at every corner in both modes.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A CG2 gate that scales with VDD sits near 2.3 V at ss_hot and puts
+       the stack back in triode.
+     - high
+     - gb2 is the tracking level plus about 0.3 of VDD from its feed
+       resistor, 2.91 V at ss_hot and 3.08 V at tt.
+     - ``sweep`` prints the stack's knees at ss_hot.
+   * - At ff_cold and 3.6 V the tracking levels fall and CG2 takes more of
+       the drain swing.
+     - high
+     - The feed from VDD lifts gb2 to 3.22 V at ff_cold, so CG2's source
+       peaks near 3.2 V, under its ring at 3.38 V.
+     - ``stress`` at every corner on the extracted stage, worst device and
+       pair printed.
+   * - A tracking gate on the driver's cascode would put 3.6 V from its drain
+       to its gate.
+     - high
+     - The driver's cascode gate stays on its decoupled divider at 0.7 VDD.
+     - ``stress`` names the driver's devices and pairs.
+   * - A merged extraction that matches nets by name drops the stack's inner
+       nodes.
+     - medium
+     - Magic extracts the whole stage. The only change made to its netlist
+       merges parallel fingers with the same four nodes into one device,
+       which keeps every net and capacitor, and signoff checks that the
+       result matches the schematic and holds Magic's capacitance. Every
+       inner node is labelled, and ``make extract`` fails on a floating well
+       node.
+     - ``lvs`` and ``pex`` of ``signoff/pa_output.toml``; ``stage`` and every
+       bench of ``signoff/mahsplitgate.toml`` on the extracted stage.
+   * - Replicas, gate feeds and the C loop draw more reference current than
+       planned.
+     - medium
+     - The ladders and cascode references draw 0.97 mA at tt (driver ladder
+       0.65 mA, gb1 branch 0.1 mA, gb2 branch 0.07 mA, ring divider 0.15
+       mA), against 1.45 mA for the first cut's two ladders.
+     - ``idle`` prints the quiescent current.
