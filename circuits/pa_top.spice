@@ -1,36 +1,79 @@
 * mahsplitgate top level
 
-.subckt pa_top RFIN RFOUT VDD VSS EN MODE IREF
-Xbin RFIN in_p in_n vg_driver VSS balun_input
-Xdrv in_p in_n drv_p drv_n VDD VSS bias_return pa_driver
-Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS balun_interstage
-Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS pa_output
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD VSS pa_bias
-Xbout out_p out_n RFOUT VDD VSS balun_output
-Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
+* The input side (input balun, driver, bias, power-down) returns through
+* VSS_drv and the output side (interstage secondaries, output stage, output
+* balun) through VSS_out, each on its own bond wire. The output balun's
+* secondary carries the load current back through its ground pin, and on a
+* shared ground pin that current moved the input balun's reference, which
+* closed a loop from the output back to the driver.
+.subckt pa_top RFIN RFOUT VDD VSS_drv VSS_out EN MODE IREF
+Xbin RFIN in_p in_n vg_driver VSS_drv balun_input
+Xdrv in_p in_n drv_p drv_n VDD VSS_drv bias_return pa_driver
+Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS_out balun_interstage
+Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS_out pa_output
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD VSS_drv pa_bias
+Xbout out_p out_n RFOUT VDD VSS_out balun_output
+Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS_drv pa_powerdown
 
 * wells of the output stack, on the drawn stage's ports
-XIso1_p s1_p ring VSS isolbox l=14u w=64u
-XIso1_n s1_n ring VSS isolbox l=14u w=64u
-XIso2_p s2_p ring VSS isolbox l=14u w=64u
-XIso2_n s2_n ring VSS isolbox l=14u w=64u
+XIso1_p s1_p ring VSS_out isolbox l=14u w=64u
+XIso1_n s1_n ring VSS_out isolbox l=14u w=64u
+XIso2_p s2_p ring VSS_out isolbox l=14u w=64u
+XIso2_n s2_n ring VSS_out isolbox l=14u w=64u
+
+* damped supply decoupling
+* The baluns hold about 30 pF of bare MIM from VDD to VSS_out, which rings
+* with the bond wires near 740 MHz, close to a third of 2.4 GHz. Ten sections
+* of 9.6 pF, each behind about 40 ohm, add 96 pF behind 4 ohm in all, which
+* is near the characteristic impedance of that tank and holds its peak under
+* 6 ohm.
+XRdamp0 damp0 VSS_out VSS_out rppd w=14u l=2u
+XCdamp0 VDD damp0 cap_cmim w=80u l=80u
+XRdamp1 damp1 VSS_out VSS_out rppd w=14u l=2u
+XCdamp1 VDD damp1 cap_cmim w=80u l=80u
+XRdamp2 damp2 VSS_out VSS_out rppd w=14u l=2u
+XCdamp2 VDD damp2 cap_cmim w=80u l=80u
+XRdamp3 damp3 VSS_out VSS_out rppd w=14u l=2u
+XCdamp3 VDD damp3 cap_cmim w=80u l=80u
+XRdamp4 damp4 VSS_out VSS_out rppd w=14u l=2u
+XCdamp4 VDD damp4 cap_cmim w=80u l=80u
+XRdamp5 damp5 VSS_out VSS_out rppd w=14u l=2u
+XCdamp5 VDD damp5 cap_cmim w=80u l=80u
+XRdamp6 damp6 VSS_out VSS_out rppd w=14u l=2u
+XCdamp6 VDD damp6 cap_cmim w=80u l=80u
+XRdamp7 damp7 VSS_out VSS_out rppd w=14u l=2u
+XCdamp7 VDD damp7 cap_cmim w=80u l=80u
+XRdamp8 damp8 VSS_out VSS_out rppd w=14u l=2u
+XCdamp8 VDD damp8 cap_cmim w=80u l=80u
+XRdamp9 damp9 VSS_out VSS_out rppd w=14u l=2u
+XCdamp9 VDD damp9 cap_cmim w=80u l=80u
 
 * estimated wire loads between blocks
-Cw_in_p in_p VSS 20f
-Cw_in_n in_n VSS 20f
-Cw_drv_p drv_p VSS 40f
-Cw_drv_n drv_n VSS 40f
-Cw_ab_p ab_p VSS 40f
-Cw_ab_n ab_n VSS 40f
-Cw_c_p c_p VSS 40f
-Cw_c_n c_n VSS 40f
-Cw_out_p out_p VSS 60f
-Cw_out_n out_n VSS 60f
-Cw_vg_driver vg_driver VSS 30f
-Cw_vg_ab vg_ab VSS 30f
-Cw_vg_c vg_c VSS 30f
-Cw_bias_return bias_return VSS 30f
-Cw_gb1 gb1 VSS 30f
-Cw_gb2 gb2 VSS 30f
-Cw_ring ring VSS 30f
+Cw_in_p in_p VSS_drv 20f
+Cw_in_n in_n VSS_drv 20f
+Cw_drv_p drv_p VSS_drv 40f
+Cw_drv_n drv_n VSS_drv 40f
+Cw_ab_p ab_p VSS_out 40f
+Cw_ab_n ab_n VSS_out 40f
+Cw_c_p c_p VSS_out 40f
+Cw_c_n c_n VSS_out 40f
+Cw_out_p out_p VSS_out 60f
+Cw_out_n out_n VSS_out 60f
+Cw_vg_driver vg_driver VSS_drv 30f
+Cw_vg_ab vg_ab VSS_out 30f
+Cw_vg_c vg_c VSS_out 30f
+Cw_bias_return bias_return VSS_drv 30f
+Cw_gb1 gb1 VSS_out 30f
+Cw_gb2 gb2 VSS_out 30f
+Cw_ring ring VSS_out 30f
+Cw_damp0 damp0 VSS_out 5f
+Cw_damp1 damp1 VSS_out 5f
+Cw_damp2 damp2 VSS_out 5f
+Cw_damp3 damp3 VSS_out 5f
+Cw_damp4 damp4 VSS_out 5f
+Cw_damp5 damp5 VSS_out 5f
+Cw_damp6 damp6 VSS_out 5f
+Cw_damp7 damp7 VSS_out 5f
+Cw_damp8 damp8 VSS_out 5f
+Cw_damp9 damp9 VSS_out 5f
 .ends pa_top

@@ -188,3 +188,54 @@ def test_sweep_point_names_sort_by_input_power(tmp_path):
     for pin in (-2, -20, -10):
         (tmp_path / f"sweep_{pin}.txt").write_text("x\n")
     assert [pin for pin, _ in benches.sweep_files(str(tmp_path), "sweep")] == [-20, -10, -2]
+
+
+# stability in the package
+
+def package_tone_columns(t, spur_dbc, pin_dbm=-6.0):
+    amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    source = amplitude * np.sin(OMEGA * t)
+    spur = amplitude * 10 ** (spur_dbc / 20) * np.sin(2 * math.pi * 2.43e9 * t)
+    vout = 10.0 * (source + spur)
+    return {"time": t, "v(source)": source, "v(rfout)": vout + 0.01 * vout ** 2,
+            "i(vsupply)": np.full_like(t, -0.04), "v(vdd)": 3.3 + 0.05 * np.sin(OMEGA * t + 1.0)}
+
+
+def write_package(folder, spur_dbc, idle_residual=0.0):
+    kicked = np.linspace(0, 65e-9, 65 * 200 + 1)
+    started = np.linspace(0, 600e-9, 24001)
+    toned = np.linspace(0, 80e-9, 80 * 320 + 1)
+    for mode in (0, 1):
+        write_table(folder / f"package_kick_{mode}.txt", kick_columns(kicked, {}))
+        write_table(folder / f"package_idle_{mode}.txt", idle_columns(started, idle_residual))
+        write_table(folder / f"package_tone_{mode}.txt", package_tone_columns(toned, spur_dbc))
+
+
+def test_package_reads_spur_gain_and_residual(tmp_path, capsys):
+    write_package(tmp_path, -45.0, idle_residual=3e-3)
+    benches.package(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # the square term puts the second harmonic 13 dB over the spur
+    assert float(printed["spur_segmented_dbc"]) == pytest.approx(-45.0, abs=0.3)
+    assert float(printed["spur_all_ab_dbc"]) == pytest.approx(-45.0, abs=0.3)
+    assert float(printed["rf_residual_all_ab_mv"]) == pytest.approx(3.0, rel=0.05)
+    assert float(printed["vdd_ripple_segmented_mv"]) == pytest.approx(50.0, rel=1e-3)
+    assert float(printed["gain_all_ab_db"]) == pytest.approx(26.02, abs=0.01)
+    assert float(printed["cm_ring_all_ab"]) < 1e-6
+
+
+def test_package_with_a_garbled_tone_fails(tmp_path):
+    write_package(tmp_path, -45.0)
+    path = tmp_path / "package_tone_0.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        benches.package(str(tmp_path))
+
+
+def test_package_without_its_idle_record_fails(tmp_path):
+    write_package(tmp_path, -45.0)
+    (tmp_path / "package_idle_1.txt").unlink()
+    with pytest.raises(MeasurementError):
+        benches.package(str(tmp_path))

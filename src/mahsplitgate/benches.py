@@ -7,10 +7,11 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, power, stability, stress, sweep, waveform
+from . import MeasurementError, power, spectrum, stability, stress, sweep, waveform
 
 FREQ = 2.5e9
 WINDOW_CYCLES = 10
+MODES = ((1, "segmented"), (0, "all_ab"))
 
 
 def run_dir():
@@ -208,8 +209,8 @@ def ripple(t, x):
     return 0.5 * (rest.max() - rest.min())
 
 
-def idle(folder):
-    table = waveform.read_table(os.path.join(folder, "idle.txt"), required=("i(vsupply)",))
+def idle_figures(table):
+    """Quiescent current and the largest RF ripple at the inner nodes, both over the last 20 ns."""
     t = table["time"]
     end = t[-1]
     if end < 300e-9:
@@ -223,7 +224,13 @@ def idle(folder):
     for node in INNER_NODES:
         tw, xw = window(t, table[f"v(xdut.{node})"], end - 20e-9, end)
         residual = max(residual, ripple(tw, xw))
-    emit("iq_ma", 1e3 * late)
+    return late, residual
+
+
+def idle(folder):
+    table = waveform.read_table(os.path.join(folder, "idle.txt"), required=("i(vsupply)",))
+    current, residual = idle_figures(table)
+    emit("iq_ma", 1e3 * current)
     emit("rf_residual_mv", 1e3 * residual)
 
 
@@ -264,22 +271,71 @@ PAIRS = ("in", "drv", "ab", "c", "out", "s1", "s2", "xdrv.sd")
 KICKS_NS = (5.1, 25.2, 45.1)
 
 
+def ringing(table):
+    """Worst ripple 15 ns after each kick over that 2 ns after, common mode and differential."""
+    t = table["time"]
+    worst = {"cm": 0.0, "dm": 0.0}
+    for pair in PAIRS:
+        p = table[f"v(xdut.{pair}_p)"]
+        n = table[f"v(xdut.{pair}_n)"]
+        for sense, x in (("cm", 0.5 * (p + n)), ("dm", p - n)):
+            for start in KICKS_NS:
+                start *= 1e-9
+                early = ripple(*window(t, x, start + 1e-9, start + 3e-9))
+                late = ripple(*window(t, x, start + 15e-9, start + 17e-9))
+                worst[sense] = max(worst[sense], late / (early + 1e-3))
+    return worst
+
+
 def kick(folder):
-    for mode, label in ((1, "segmented"), (0, "all_ab")):
+    for mode, label in MODES:
         table = waveform.read_table(os.path.join(folder, f"kick_{mode}.txt"))
-        t = table["time"]
-        worst = {"cm": 0.0, "dm": 0.0}
-        for pair in PAIRS:
-            p = table[f"v(xdut.{pair}_p)"]
-            n = table[f"v(xdut.{pair}_n)"]
-            for sense, x in (("cm", 0.5 * (p + n)), ("dm", p - n)):
-                for start in KICKS_NS:
-                    start *= 1e-9
-                    early = ripple(*window(t, x, start + 1e-9, start + 3e-9))
-                    late = ripple(*window(t, x, start + 15e-9, start + 17e-9))
-                    worst[sense] = max(worst[sense], late / (early + 1e-3))
+        worst = ringing(table)
         emit(f"cm_ring_{label}", worst["cm"])
         emit(f"dm_ring_{label}", worst["dm"])
+
+
+# stability in the package
+
+SPUR_CYCLES = 100
+SPUR_TOP_HZ = 4 * FREQ
+
+
+def package_tone(table, label):
+    t = table["time"]
+    vout = table["v(rfout)"]
+
+    # No settling check here: a line 40 dB down already moves a 10-cycle
+    # window by 0.09 dB, and a record still settling can only raise the spur.
+    spur = spectrum.strongest_spur(t, vout, FREQ, SPUR_CYCLES, SPUR_TOP_HZ)
+    print(f"{label}: strongest line off the harmonics at {spur.freq_hz / 1e9:.3f} GHz", flush=True)
+    emit(f"spur_{label}_dbc", spur.dbc)
+
+    # drive level and supply pin ripple
+    source = abs(phasor(table, table["v(source)"]))
+    pin_dbm = power.available_power_dbm(source)
+    pout_dbm = power.tone_power_dbm(t, vout, FREQ, WINDOW_CYCLES)
+    emit(f"pout_{label}_dbm", pout_dbm)
+    emit(f"gain_{label}_db", pout_dbm - pin_dbm)
+    emit(f"vdd_ripple_{label}_mv", 1e3 * abs(phasor(table, table["v(vdd)"])))
+
+
+def package(folder):
+    for mode, label in MODES:
+        kicked = waveform.read_table(os.path.join(folder, f"package_kick_{mode}.txt"))
+        worst = ringing(kicked)
+        emit(f"cm_ring_{label}", worst["cm"])
+        emit(f"dm_ring_{label}", worst["dm"])
+
+        started = waveform.read_table(os.path.join(folder, f"package_idle_{mode}.txt"),
+                                      required=("i(vsupply)",))
+        current, residual = idle_figures(started)
+        emit(f"iq_{label}_ma", 1e3 * current)
+        emit(f"rf_residual_{label}_mv", 1e3 * residual)
+
+        toned = waveform.read_table(os.path.join(folder, f"package_tone_{mode}.txt"),
+                                    required=("v(source)", "v(rfout)", "i(vsupply)", "v(vdd)"))
+        package_tone(toned, label)
 
 
 BENCHES = {
@@ -291,6 +347,7 @@ BENCHES = {
     "idle": idle,
     "enable": enable,
     "kick": kick,
+    "package": package,
 }
 
 
