@@ -215,12 +215,13 @@ def test_package_reads_spur_gain_and_residual(tmp_path, capsys):
     write_package(tmp_path, -45.0, idle_residual=3e-3)
     benches.package(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    # the square term puts the second harmonic 13 dB over the spur
+    # the square term puts the second harmonic 9 dB over the spur
     assert float(printed["spur_segmented_dbc"]) == pytest.approx(-45.0, abs=0.3)
     assert float(printed["spur_all_ab_dbc"]) == pytest.approx(-45.0, abs=0.3)
     assert float(printed["rf_residual_all_ab_mv"]) == pytest.approx(3.0, rel=0.05)
     assert float(printed["vdd_ripple_segmented_mv"]) == pytest.approx(50.0, rel=1e-3)
-    assert float(printed["gain_all_ab_db"]) == pytest.approx(26.02, abs=0.01)
+    # a spur 45 dB down moves a 10-cycle window by up to 0.05 dB
+    assert float(printed["gain_all_ab_db"]) == pytest.approx(26.02, abs=0.06)
     assert float(printed["cm_ring_all_ab"]) < 1e-6
 
 
