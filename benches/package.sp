@@ -53,7 +53,7 @@ while mode >= 0
   alterparam ramp = 1
   reset
   save i(Vsupply) v(VDD) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
-  tran 20p 500n 0 20p
+  tran 20p 400n 0 20p
   wrdata package_idle_{$&mode}.txt i(Vsupply) v(VDD) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
 
   * tone at the compression input

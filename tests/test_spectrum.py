@@ -80,3 +80,22 @@ def test_band_below_the_tone_fails():
     t, x = record([(FREQ, 1.0), (1.7e9, 1e-3)])
     with pytest.raises(MeasurementError):
         strongest_spur(t, x, FREQ, CYCLES, 2e9)
+
+
+def test_spur_beside_a_guard_of_two_bins():
+    t, x = record([(FREQ, 1.0), (2.43e9, 10 ** (-55 / 20))])
+    spur = strongest_spur(t, x, FREQ, CYCLES, TOP, guard_bins=2)
+    assert spur.freq_hz == pytest.approx(2.43e9, abs=1e7)
+    assert spur.dbc == pytest.approx(-55.0, abs=0.3)
+
+
+def test_guard_of_two_bins_leaves_a_settling_ring_out():
+    # a bias node ringing at 50 MHz after the tone starts modulates the tone
+    t, _ = record([])
+    ring = 0.05 * np.exp(-t / 30e-9) * np.sin(2 * math.pi * 50e6 * t)
+    x = (1.0 + ring) * np.sin(OMEGA * t)
+    near = strongest_spur(t, x, FREQ, CYCLES, TOP, guard_bins=1)
+    far = strongest_spur(t, x, FREQ, CYCLES, TOP, guard_bins=2)
+    print(f"guard 1: {near.freq_hz / 1e9:.4f} GHz {near.dbc:.2f} dBc, guard 2: {far.freq_hz / 1e9:.4f} GHz {far.dbc:.2f} dBc")
+    assert abs(abs(near.freq_hz - FREQ) - 50e6) < 15e6
+    assert far.dbc < near.dbc - 5.0

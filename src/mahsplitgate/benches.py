@@ -299,6 +299,10 @@ def kick(folder):
 
 SPUR_CYCLES = 100
 SPUR_TOP_HZ = 4 * FREQ
+# The tone still drifts by about 0.1 dB over the record as the bias settles,
+# which puts a skirt 46 dB down two bins either side, so two bins (50 MHz)
+# around each harmonic belong to it.
+SPUR_GUARD_BINS = 2
 
 
 def package_tone(table, label):
@@ -307,7 +311,7 @@ def package_tone(table, label):
 
     # No settling check here: a line 40 dB down already moves a 10-cycle
     # window by 0.09 dB, and a record still settling can only raise the spur.
-    spur = spectrum.strongest_spur(t, vout, FREQ, SPUR_CYCLES, SPUR_TOP_HZ)
+    spur = spectrum.strongest_spur(t, vout, FREQ, SPUR_CYCLES, SPUR_TOP_HZ, guard_bins=SPUR_GUARD_BINS)
     print(f"{label}: strongest line off the harmonics at {spur.freq_hz / 1e9:.3f} GHz", flush=True)
     emit(f"spur_{label}_dbc", spur.dbc)
 
