@@ -1,13 +1,15 @@
 * mahsplitgate top level
 
-* The input side (input balun, driver, bias, power-down) returns through
-* VSS_drv and the output side (interstage secondaries, output stage, output
-* balun) through VSS_out, each on its own bond wire. The output balun's
-* secondary carries the load current back through its ground pin, and on a
-* shared ground pin that current moved the input balun's reference, which
-* closed a loop from the output back to the driver.
-.subckt pa_top RFIN RFOUT VDD VSS_drv VSS_out EN MODE IREF
-Xbin RFIN in_p in_n vg_driver VSS_drv balun_input
+* Three ground pins, each on its own bond wire, keep the load current away
+* from the input. The output balun's secondary returns the load current
+* through VSS_out, with the output stage and the interstage secondaries, so
+* the bounce of that wire moves only the output side. The driver, bias and
+* power-down return through VSS_drv. The input balun's primary, which turns
+* any voltage between its ground and the board into a differential input,
+* has VSS_in to itself, so the driver's common-mode current cannot bounce it
+* either. A shared ground closed a loop from the output back to the input.
+.subckt pa_top RFIN RFOUT VDD VSS_in VSS_drv VSS_out EN MODE IREF
+Xbin RFIN in_p in_n vg_driver VSS_in balun_input
 Xdrv in_p in_n drv_p drv_n VDD VSS_drv bias_return pa_driver
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS_out balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS_out pa_output
@@ -21,12 +23,13 @@ XIso1_n s1_n ring VSS_out isolbox l=14u w=64u
 XIso2_p s2_p ring VSS_out isolbox l=14u w=64u
 XIso2_n s2_n ring VSS_out isolbox l=14u w=64u
 
-* damped supply decoupling
+* damp the supply decoupling
 * The baluns hold about 30 pF of bare MIM from VDD to VSS_out, which rings
 * with the bond wires near 740 MHz, close to a third of 2.4 GHz. Ten sections
-* of 9.6 pF, each behind about 40 ohm, add 96 pF behind 4 ohm in all, which
-* is near the characteristic impedance of that tank and holds its peak under
-* 6 ohm.
+* of 9.6 pF, each behind 42 ohm, add 96 pF behind 4.2 ohm in all and hold the
+* impedance between the two pins under 6 ohm in the package, against 76 ohm
+* without them. The resistors sit on the VSS_out side, so their wells stay at
+* VSS_out.
 XRdamp0 damp0 VSS_out VSS_out rppd w=14u l=2u
 XCdamp0 VDD damp0 cap_cmim w=80u l=80u
 XRdamp1 damp1 VSS_out VSS_out rppd w=14u l=2u
@@ -59,7 +62,7 @@ Cw_c_p c_p VSS_out 40f
 Cw_c_n c_n VSS_out 40f
 Cw_out_p out_p VSS_out 60f
 Cw_out_n out_n VSS_out 60f
-Cw_vg_driver vg_driver VSS_drv 30f
+Cw_vg_driver vg_driver VSS_in 30f
 Cw_vg_ab vg_ab VSS_out 30f
 Cw_vg_c vg_c VSS_out 30f
 Cw_bias_return bias_return VSS_drv 30f
