@@ -1,5 +1,8 @@
 mahsplitgate output stage between its baluns
 
+* The stage's gain expands by several dB as the C segment turns on, so its
+* compression is taken from the peak gain, not from the gain at -20 dBm.
+
 .include ../circuits/baluns.spice
 .include ../circuits/pa_bias.spice
 .include ../circuits/pa_powerdown.spice
@@ -39,10 +42,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 let pin = -20
-let gain_ref = 0
+let gain_peak = -100
 let past = 0
 
-* coarse steps to 8 dBm, then 1 dB steps until 2 dB past compression
+* coarse steps to 8 dBm, then 1 dB steps until 1 dB under the peak gain
 while pin <= 18
   alterparam pin_dbm = $&pin
   reset
@@ -51,13 +54,10 @@ while pin <= 18
   wrdata stage_{$&pin}.txt v(RFOUT) i(Vsupply) v(s1_p) v(s2_p) v(out_p) v(ab_p)
   meas tran vpp pp v(RFOUT) from=56n to=60n
   let gain = 20*log10(vpp/2/sqrt(1e-3*100)) - pin
-  if pin = -20
-    let gain_ref = gain
+  if gain > gain_peak
+    let gain_peak = gain
   end
-  if gain < gain_ref - 1
-    let past = past + 1
-  end
-  if past >= 2
+  if gain < gain_peak - 1
     break
   end
   if pin < 0

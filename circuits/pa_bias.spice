@@ -6,15 +6,15 @@ XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53
 XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
 XMtail c_gate IREF VSS VSS sg13_hv_nmos w=100u l=8u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 100 uA for the follower, whose gm sets the C loop's second pole
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
-XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=80u l=2u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 16 units, 133 uA
-XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=165u l=2u ng=33 ad=32.1p as=32.1p pd=182.84u ps=182.84u ; 33 units, the 34th reaches vg_ab through the cascode reference
+XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=55u l=2u ng=11 ad=10.45p as=11.5p pd=59.2u ps=66.5u ; 11 units, 92 uA
+XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=150u l=2u ng=30 ad=29.2p as=29.2p pd=166.2u ps=166.2u ; 30 units, the 31st reaches vg_ab through the cascode reference
 XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
 XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
 
 * set the driver and AB gates
-XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 133 uA for 2.4 mA
-XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 283 uA for 4.25 mA, which sets the gain over all-AB mode
+XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 92 uA for 1.65 mA
+XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 258 uA for 3.9 mA, which sets the gain over all-AB mode
 
 * hold the C replica drain at the vg_ab level
 * Below threshold the replica current moves about 6 % per 100 mV of drain voltage, so its drain is cascoded
@@ -41,8 +41,8 @@ XRtrack_foot track_foot bias_return VSS rppd w=2u l=18u ; 2.3 kohm
 * drain about 0.4 V at the current peak
 XMshift track track gb1 gb1 sg13_hv_pmos w=160u l=0.45u ng=16 ad=27.2p as=32.6p pd=174.8u ps=208.2u ; 100 uA from the mirror at 0.6 uA/um, in its own nwell
 * gb2: the tracking level, a second replica and about 0.3 of VDD from the feed
-XRg2_feed VDD gb2 VDD rppd w=2u l=25.5u ; 4 kohm
-XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 40 uA/um at typical
+XRg2_feed VDD gb2 VDD rppd w=2u l=19u ; 2.5 kohm
+XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 90 uA/um at typical, so gb2 nears VDD at 3.0 V
 XRg2_foot g2_foot track VSS rppd w=2u l=3.5u ; 0.45 kohm
 
 * ring at 0.94 of VDD, switched off with EN

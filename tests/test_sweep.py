@@ -110,3 +110,35 @@ def test_benefit_uses_segmented_backoff_power():
     assert swapped == pytest.approx(-1.5, abs=1e-9)
     assert segmented.pae_backoff() == pytest.approx(33.6, abs=1e-9)
     assert all_ab.pae_backoff() == pytest.approx(3.0 * 8.7, abs=1e-9)
+
+
+# compression from the peak gain
+
+def expanding_curve():
+    pin = np.arange(-20.0, 13.0, 1.0)
+    # gain expands by 3 dB up to 8 dBm, then falls 0.5 dB a step
+    gain = np.where(pin <= 8.0, 2.0 + 3.0 * (pin + 20.0) / 28.0, 5.0 - 0.5 * (pin - 8.0))
+    return pin, pin + gain
+
+
+def test_peak_compression_is_taken_from_the_peak_gain():
+    pin, pout = expanding_curve()
+    curve = Sweep(pin, pout, np.linspace(1, 20, pin.size))
+    op1db, peak = curve.peak_compression()
+    # the gain reaches 4.0 dB, 1 dB under its 5.0 dB peak, at 10 dBm input
+    assert peak == pytest.approx(5.0)
+    assert op1db == pytest.approx(14.0, abs=1e-9)
+
+
+def test_peak_compression_does_not_depend_on_the_order():
+    pin, pout = expanding_curve()
+    paes = np.linspace(1, 20, pin.size)
+    forward = Sweep(pin, pout, paes).peak_compression()
+    backward = Sweep(pin[::-1], pout[::-1], paes[::-1]).peak_compression()
+    assert backward == pytest.approx(forward)
+
+
+def test_peak_compression_without_a_fall_fails():
+    pin = np.arange(-20.0, 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        Sweep(pin, pin + 3.0, np.ones_like(pin)).peak_compression()

@@ -183,8 +183,10 @@ def stack_knees(table, share=0.5):
 def stage(folder):
     vdd = supply_volts()
     curve, _ = read_sweep(folder, "stage", vdd)
-    emit("op1db_dbm", curve.op1db())
-    emit("pae_p1db_pct", curve.pae_p1db())
+    op1db, peak = curve.peak_compression()
+    emit("gain_db", curve.reference_gain_db())
+    emit("peak_gain_db", peak)
+    emit("op1db_dbm", op1db)
 
 
 # mode comparison

@@ -75,6 +75,25 @@ class Sweep:
         """Input power at the first 1 dB gain compression."""
         return float(self._compression()[0])
 
+    def peak_compression(self):
+        """Output power where the gain first falls 1 dB below the highest gain before it.
+
+        For a stage whose gain expands before it compresses, this reference
+        gives a lower figure than the gain at pin_ref does.
+        """
+        peak = self.gain[0]
+        for index in range(1, self.gain.size):
+            target = peak - 1.0
+            if self.gain[index] <= target:
+                lower = index - 1
+                fraction = (self.gain[lower] - target) / (self.gain[lower] - self.gain[index])
+                pin = self.pin[lower] + fraction * (self.pin[index] - self.pin[lower])
+                return float(pin + target), float(peak)
+            peak = max(peak, self.gain[index])
+        raise MeasurementError(
+            f"gain never falls 1 dB below its peak {peak:.3f} dB up to {self.pin[-1]:g} dBm"
+        )
+
     def pae_at_pout(self, pout_dbm):
         """PAE interpolated in output power, from the first point up to OP1dB."""
         _, op1db, upper = self._compression()
