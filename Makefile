@@ -47,7 +47,7 @@ build/gds/pa_output.gds: layout/pa_output.py circuits/pa_output.spice
 extract: gds setup
 	signoff extract -D merged= signoff/pa_output.toml pa_output
 	$(PYTHON) scripts/check_wells.py build/extracted/pa_output.spice
-	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_output.spice build/extracted/pa_output_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_output.spice build/extracted/pa_output_merged.spice circuits/pa_output.spice
 
 # picture of the layout for the docs
 layout-plot: gds

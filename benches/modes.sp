@@ -34,10 +34,11 @@ while state >= 0
     alterparam mode_level = 0
   end
 
-  * step up by 1 dB until 2 dB past compression
-  * Segmented mode starts 4 dB under the -20 dBm reference, all-AB mode at it,
-  * and all-AB mode fills in below the reference afterwards.
-  let pin = -20 - 4*state
+  * step up from the reference until the first point past compression
+  * Segmented mode takes 2 dB steps up to -12 dBm, where nothing but its
+  * back-off PAE is read, and all-AB mode fills in below the reference
+  * afterwards.
+  let pin = -20
   let gain_ref = 0
   let past = 0
   while pin <= 10
@@ -59,11 +60,15 @@ while state >= 0
       end
       let past = past + 1
     end
-    if past >= 2
+    if past >= 1
       break
     end
     let gain_last = gain
-    let pin = pin + 1
+    if (state = 1) & (pin < -12)
+      let pin = pin + 2
+    else
+      let pin = pin + 1
+    end
   end
   echo "mode $&state: OP1dB near $&op1db dBm from the peak-to-peak output"
   * leave the all-AB floor to its own OP1dB if segmented mode never compressed

@@ -75,10 +75,12 @@ Kac4 Lab Lca 0.2
 
 * primary and AB tuning; the C secondary is left untuned and comes into
 * tune with the on-state load of the C gates. The primary capacitors return
-* to VDD, because across the drains they would see twice the swing.
+* to VDD and the AB capacitors to their centre tap, twice the size of one
+* across the pair, because across the pair they would see twice the swing.
 XCpri_p drv_p VDD cap_cmim w=12.7u l=12.7u
 XCpri_n drv_n VDD cap_cmim w=12.7u l=12.7u
-XCab ab_p ab_n cap_cmim w=5.5u l=5.5u
+XCab_p ab_p tap_ab cap_cmim w=7.8u l=7.8u
+XCab_n ab_n tap_ab cap_cmim w=7.8u l=7.8u
 
 * centre-tap decoupling
 XCtab tap_ab VSS cap_cmim w=82u l=82u

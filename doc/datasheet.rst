@@ -19,7 +19,12 @@ Operation
 ---------
 
 You supply 3.0 to 3.6 V on VDD and sink a 50 uA reference into IREF. EN and
-MODE are static pins at 0 V or VDD.
+MODE are static pins at 0 V or VDD. The three ground pins must each have
+their own bond wire to the board ground, and the RF source and load must
+return to the board ground, not to one of the pins. A shared ground wire
+closes a loop from the output balun's return to the input balun's reference,
+which oscillates near 2.4 GHz in all-AB mode (see the note on package
+oscillation).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -33,9 +38,19 @@ MODE are static pins at 0 V or VDD.
    * - RFOUT
      - analog output
      - single-ended, into 50 ohm
-   * - VDD, VSS
+   * - VDD
      - supply
      - 3.0 to 3.6 V, one supply for every block
+   * - VSS_in
+     - ground
+     - input balun's primary
+   * - VSS_drv
+     - ground
+     - driver, bias generator and power-down
+   * - VSS_out
+     - ground
+     - interstage secondaries, output stage, its wells, output balun and the
+       damped supply decoupling
    * - EN
      - static input
      - VDD: amplifier on; 0 V: off, IREF steered to VSS, gate bias at VSS

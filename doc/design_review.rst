@@ -191,7 +191,7 @@ project. Each finding below is covered by a bench of the project now.
        oscillated near 2.4 GHz in all-AB mode and, under drive, at ff_cold
        in segmented mode.
      - high
-     - See :doc:`notes/package_stability`.
+     - See :doc:`notes/package_oscillation`.
      - ``package`` rows at every corner in both modes.
 
 Review of the revised plan

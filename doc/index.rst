@@ -18,3 +18,10 @@ mahsplitgate
    notes/static_pin_ripple
    notes/slow_corner_compression
    notes/pae_typical
+   notes/well_capacitance
+   notes/c_loop_margin
+   notes/segment_balance
+   notes/segmentation_benefit
+   notes/package_oscillation
+   notes/powerdown_stack
+   crossed_corners

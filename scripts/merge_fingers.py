@@ -23,8 +23,14 @@ def value(text, where):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def merge(lines):
-    """Lines of a netlist with each group of parallel MOS fingers as one device."""
+def merge(lines, names=None):
+    """Lines of a netlist with each group of parallel MOS fingers as one device.
+
+    A group whose model and nodes match a device in `names` takes its name, so
+    that probes such as @n.xout.xmab_p reach the extracted device too.
+    """
+    names = names or {}
+    used = set()
     merged = OrderedDict()
     output = []
     for number, line in enumerate(lines, 1):
@@ -68,24 +74,45 @@ def merge(lines):
         model, drain, gate, source, bulk, others = entry
         group = merged[entry]
         text = " ".join(f"{key}={item}" for key, item in others)
+        name = names.get((model, drain, gate, source, bulk))
+        if name is None or name in used:
+            name = f"XM{count}"
+        used.add(name)
         result.append(
-            f"XM{count} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u "
+            f"{name} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u "
             f"ng={group['fingers']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
             f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u {text}".rstrip()
         )
     return result, merged
 
 
+def schematic_names(path):
+    """Schematic MOS names by model and nodes, with drain and source in either order."""
+    names = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0].upper().startswith("X") and words[5] in MOS_MODELS:
+            drain, gate, source, bulk = words[1:5]
+            for first, second in ((drain, source), (source, drain)):
+                names[(words[5], first, gate, second, bulk)] = words[0]
+    return names
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]", file=sys.stderr)
         return 2
     source, target = Path(argv[1]), Path(argv[2])
+    schematic = Path(argv[3]) if len(argv) == 4 else None
+    if schematic is not None and not schematic.is_file():
+        print(f"error: {schematic} is missing", file=sys.stderr)
+        return 1
     if not source.is_file():
         print(f"error: {source} is missing", file=sys.stderr)
         return 1
     try:
-        result, merged = merge(source.read_text().splitlines())
+        names = schematic_names(schematic) if schematic is not None else {}
+        result, merged = merge(source.read_text().splitlines(), names)
     except NetlistError as error:
         print(f"error: {source}: {error}", file=sys.stderr)
         return 1

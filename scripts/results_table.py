@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Results table of the README, from the values.csv that a sign-off run leaves."""
+"""Results table of the README, from the values.csv that each sign-off run leaves."""
 
 import csv
+import json
 import subprocess
 import sys
 import tomllib
@@ -66,6 +67,21 @@ def table(values_csv, config):
     return "\n".join(lines)
 
 
+def stage_lines(folder):
+    """The drawn stage's row and area, from the run of signoff/pa_output.toml."""
+    values_csv = folder / "spec" / "values.csv"
+    report = folder / "report.json"
+    for path in (values_csv, report):
+        if not path.is_file():
+            raise SystemExit(f"error: {path} is missing; run signoff on signoff/pa_output.toml first")
+    body = table(values_csv, ROOT / "signoff" / "pa_output.toml")
+    figures = json.loads(report.read_text()).get("figures", {})
+    if "pa_output.area_um2" not in figures:
+        raise SystemExit(f"error: {report} gives no pa_output.area_um2")
+    area = float(figures["pa_output.area_um2"])
+    return body, area
+
+
 def main():
     if len(sys.argv) < 2:
         print("usage: results_table.py VALUES_CSV [README]", file=sys.stderr)
@@ -78,9 +94,13 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     body = table(values_csv, ROOT / "signoff" / "mahsplitgate.toml")
+    stage_body, area = stage_lines(values_csv.parent.parent.parent / "pa_output")
     block = (f"{BEGIN}\nWritten by `scripts/results_table.py` from the `spec/values.csv` of "
-             f"`signoff run signoff/mahsplitgate.toml` on commit {commit}. "
-             f"\"schematic\" marks figures simulated on the schematic netlists.\n\n{body}\n{END}")
+             f"`signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` "
+             f"on commit {commit}. The column \"from\" says whether the output stage was "
+             f"simulated from its extracted layout or every block from its schematic.\n\n{body}\n\n"
+             f"The drawn output stage alone, between its baluns:\n\n{stage_body}\n\n"
+             f"Area of the drawn output stage: {area:.0f} um2.\n{END}")
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         print(f"{readme} has no results table markers", file=sys.stderr)
@@ -88,7 +108,7 @@ def main():
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     readme.write_text(head + block + tail)
-    print(f"wrote {len(body.splitlines()) - 2} rows into {readme}")
+    print(f"wrote {len(body.splitlines()) - 2} rows and the stage into {readme}")
     return 0
 
 

@@ -1,8 +1,9 @@
 PAE at compression at the typical corner
 ========================================
 
-PAE at the compression point reads 23.9 % at tt in ``sweep``, against 25 %.
-Three changes were made for it, each measured with the whole amplifier at tt.
+PAE at the compression point read 23.9 % at tt in ``sweep`` on the first
+cut, against 25 %. The changes below were each measured with the whole
+amplifier at tt.
 
 .. list-table::
    :header-rows: 1
@@ -23,11 +24,38 @@ Three changes were made for it, each measured with the whole amplifier at tt.
      - 23.9 %
      - 16.2 dBm
 
-At compression the output stage draws about 45 mA. Alone in a scratch deck
-with ideal gate drive, it delivers about 31 % of its supply power to the load,
-or about 38 % at the drains once the 0.9 dB of the output balun is taken out.
-In a scratch run of an earlier cut, with 3 mA a side of driver bias, the
-driver drew about 9 mA at compression, and the bias generator and the two
-ladders draw about 2 mA. The driver's share is the largest that can still be
-cut, but each milliamp taken from it costs gain at ss_hot, where OP1dB is
-already short. The row stays open in ``signoff/pending``.
+After the slow-corner work (:doc:`slow_corner_compression`) the stage is
+drawn and every figure below comes from ``signoff sim
+signoff/mahsplitgate.toml sweep --corner tt`` on the extracted stage, on
+718b43e with the mirror ratios changed as listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver and AB segment, a side
+     - PAE at OP1dB
+     - OP1dB
+   * - 2.4 mA and 4.25 mA
+     - 23.3 %
+     - 16.07 dBm
+   * - 1.95 mA and 4.25 mA
+     - 23.9 %
+     - 16.30 dBm
+   * - 1.95 mA and 3.9 mA
+     - 24.2 %
+     - 16.47 dBm
+   * - 1.65 mA and 3.9 mA
+     - 24.6 %
+     - 16.70 dBm
+   * - 1.65 mA and 3.9 mA, gb2 fed through 2.5 kohm (the circuit of b0b8169)
+     - 24.5 %
+     - 16.62 dBm
+   * - 1.5 mA and 3.6 mA, gb2 as above
+     - 24.9 %
+     - 16.89 dBm
+
+The last step fails the gain row at ss_hot (S21 of 15.9 dB), so the circuit
+keeps 1.65 mA and 3.9 mA. Each step of bias current buys less than half a
+point, and the stack's drain current is close to class A at compression, as
+the slow-corner note explains. The row stays open in ``signoff/pending`` with
+its best figure.

@@ -1,0 +1,28 @@
+Floating stack in power-down
+============================
+
+With EN low at ff_cold, the ``enable`` bench stopped 5 ns after the EN edge
+with "timestep too small" (at node rfout, and at ab_p once the edge was made
+10 ns long). The power-down operating point had not converged by gmin or
+source stepping, and the transient fallback had left the stack's inner
+nodes at arbitrary levels, s2 at 3.97 V against a 3.6 V supply.
+
+Cause
+-----
+
+In power-down the mirror is off and the cascode references lose their path
+to VSS through the ladder switch, so gb1, the tracking node and every node of
+the stack hang from gate and junction capacitance alone. The first cut's
+ladders had the same hazard, but their taps stayed tied to VDD through the
+upper resistors.
+
+Fix
+---
+
+A small PMOS switch in pa_bias, driven by the IREF-loss sense that already
+shuts the mirror, ties gb1 to VDD in power-down. gb2 and the ring then rise to
+VDD through their feed resistors, the common-gate devices hold s1 and s2 a
+threshold under their gates, and the operating point converges. At ff_cold
+the bench now gives an off current of 0.64 nA and settles in 405 ns
+(``signoff sim signoff/mahsplitgate.toml enable --corner ff_cold,tt`` on the
+circuits that follow b0b8169).

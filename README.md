@@ -15,7 +15,13 @@ RFIN 50R ──┤ Q=10 ├── in_p/n ── CS + CG ── drv_p/n ──┤
              tap vg_driver      neutralized          two      └─ c_p/n  ── C  300u ─┴── CG1 ── CG2 ── out_p/n   tap at VDD
                  ▲                                   secondaries, taps vg_ab, vg_c     (isolated p-wells)
                  └────────────── pa_bias (replica mirrors, MODE) ◄── pa_powerdown (EN) ◄── IREF 50 uA
+                                 gb1, gb2, ring: threshold-tracking cascode references ──► pa_output
 ```
+
+The IP has three ground pins: VSS_in for the input balun, VSS_drv for the
+driver, bias and power-down, and VSS_out for the output side. Each needs its
+own bond wire, because a shared ground wire closes a loop from the output back
+to the input.
 
 ## Results
 
@@ -78,8 +84,16 @@ make bench BENCH=sparam CORNER=ss_hot
 
 The output stage is drawn from its schematic's sizes, and the GDS is never
 committed. `make gds` writes `build/gds/pa_output.gds`, and `make extract`
-writes its extracted netlist and checks it for floating wells. The layout is
-described in `doc/layout.rst`.
+writes its extracted netlist, checks it for floating wells and merges its
+parallel fingers into one device each, which is the netlist that every bench
+simulates. The layout is described in `doc/layout.rst`.
+
+The crossed corners (sf and fs at 3.3 V and 27 C, ss at 3.6 V and -20 C, ff at
+3.0 V and 85 C) run outside CI:
+
+```
+make crossed    # tone, sparam, idle and stress at the crossed corners, then doc/crossed_corners.rst
+```
 
 ## Contents
 
@@ -88,10 +102,10 @@ described in `doc/layout.rst`.
 | `circuits/` | one SPICE subcircuit a block, the lumped baluns and the top level |
 | `benches/` | ngspice testbenches, one a measurement |
 | `src/mahsplitgate/` | measurement code: PAE, compression, settling, device voltages, mu |
-| `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits, the pending list and, in `signoff/crossed/`, the crossed corners |
 | `layout/` | the layout script of the output stage and the script of its picture |
-| `scripts/` | the results table of this page, the run of every configuration and the floating-well check |
+| `scripts/` | the results table of this page, the crossed-corner table, the run of every configuration, the floating-well check and the finger merge |
 | `doc/` | datasheet, design review and design notes |
 
 The datasheet is `doc/datasheet.rst`.
