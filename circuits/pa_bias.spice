@@ -70,7 +70,7 @@ XMsense_invert_n ref_held ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3
 XMshut mirror ref_held VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; lifts the mirror gate within tens of ns
 XMempty_drain loop_out ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties 2.1 pF within tens of ns
 XMempty_gate c_gate ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds c_gate at VSS in all-AB power-down
-XMhold_gb1 gb1 ref_held VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ties the cascode references to VDD, so the stack's inner nodes have a level in power-down
+XRhold_gb1 VDD gb1 VSS rhigh w=0.5u l=77u ; about 200 kohm, lifts the cascode references to VDD in power-down so the stack's inner nodes have a level, and adds 5 uA to gb1 otherwise
 
 * estimate wire loads
 Cw_IREF IREF VSS 5f

@@ -19,10 +19,13 @@ upper resistors.
 Fix
 ---
 
-A small PMOS switch in pa_bias, driven by the IREF-loss sense that already
-shuts the mirror, ties gb1 to VDD in power-down. gb2 and the ring then rise to
-VDD through their feed resistors, the common-gate devices hold s1 and s2 a
-threshold under their gates, and the operating point converges. At ff_cold
-the bench now gives an off current of 0.64 nA and settles in 405 ns
-(``signoff sim signoff/mahsplitgate.toml enable --corner ff_cold,tt`` on the
-circuits that follow b0b8169).
+A resistor of about 200 kohm (kit rhigh) from VDD to gb1 in pa_bias lifts the
+cascode references to VDD in power-down. gb2 and the ring then rise to VDD
+through their feed resistors, the common-gate devices hold s1 and s2 a
+threshold under their gates, and the operating point converges. In operation
+it adds about 5 uA to the 100 uA of the gb1 branch. A PMOS switch driven by
+the IREF-loss sense was tried first: it fixed power-down, but the operating
+point with EN high then failed in 8 of the 20 mismatch samples of the
+``balance`` bench, so the resistor replaced it. At ff_cold the ``enable``
+bench now settles in 405 ns (``signoff sim signoff/mahsplitgate.toml enable
+--corner ff_cold`` on the circuits that follow b0b8169).
