@@ -45,7 +45,7 @@ build/gds/pa_output.gds: layout/pa_output.py circuits/pa_output.spice
 # extracted netlist of the output stage, checked for floating wells, with
 # its fingers merged so that each device is one PSP instance
 extract: gds setup
-	signoff extract -D merged= signoff/pa_output.toml pa_output
+	signoff extract -D merged= --out build/signoff/pa_output.extract signoff/pa_output.toml pa_output
 	$(PYTHON) scripts/check_wells.py build/extracted/pa_output.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_output.spice build/extracted/pa_output_merged.spice circuits/pa_output.spice
 

@@ -96,64 +96,24 @@ current density, so their levels follow threshold and temperature.
 Performance
 -----------
 
-The figures are those of the README's results table, which a committed script
-writes from the last ``signoff run signoff/mahsplitgate.toml``. Every figure
-there comes from the schematic netlists with estimated wire loads, and the
-column "from" says so. No figure comes from the model or from an extracted
-layout yet.
-
 The conditions are those of the specification: the typical corner is tt at
 3.3 V and 27 C, ss_hot is ss at 3.0 V and 85 C, ss_cold is ss at 3.0 V and
 -20 C, ff_cold is ff at 3.6 V and -20 C. The device-voltage row runs every
-corner at 3.6 V.
+corner at 3.6 V. Every figure below comes from transistors: the output stage
+from its extracted layout (Magic's netlist with its parallel fingers merged)
+and the driver, bias generator and power-down from their schematics. The
+column "from" repeats signoff's word for the run, which is "schematic"
+whenever one block of the run is a schematic, and "layout" for the drawn
+stage on its own. No figure comes from a model, because the model is not
+built yet. The quiescent current is given over 20 mismatch samples.
 
-.. list-table:: Main figures, ``signoff run signoff/mahsplitgate.toml`` on commit 81f6cdb, schematic
-   :header-rows: 1
+.. results table: begin
+.. results table: end
 
-   * - Figure
-     - tt
-     - Worst corner
-     - Limit
-   * - Small-signal gain S21
-     - 22.8 dB
-     - 19.0 dB (ss_hot)
-     - 16 dB or more
-   * - OP1dB
-     - 16.2 dBm
-     - 12.4 dBm (ss_hot), open
-     - 14 dBm or more
-   * - PAE at OP1dB
-     - 23.9 %, open
-     - 14.9 % (ss_hot), open
-     - 18 %, and 25 % at tt
-   * - PAE at 6 dB back-off
-     - 11.0 %
-     - 6.1 % (ss_hot)
-     - 6 %, and 9 % at tt
-   * - Back-off PAE over all-AB mode
-     - 2.4 points
-     -
-     - 2 points at tt
-   * - Largest terminal voltage at 3.6 V
-     - 3.6 V
-     - 3.6 V
-     - 3.6 V or less
-   * - Least mu, 0.1 to 10 GHz
-     - 1.028
-     - 1.022 (ss_hot)
-     - above 1
-   * - Quiescent current, 20 mismatch samples
-     - 15.6 to 16.5 mA
-     -
-     - 25 mA or less
-
-The largest terminal voltage belongs to devices tied across the supply or to
-a static pin, such as the MODE select switch, whose gate sits at VDD. The
-static pins carry under 0.2 mV of RF, which the bench's four significant
-digits print as 3.6 V. In the signal path the largest is 3.49 V, across the
-AB tuning capacitor of the interstage at ss_hot. Both figures come from
-scanning the ``stress`` run folders of the same run with
-``mahsplitgate.stress``.
+The largest terminal voltage at 3.6 V belongs to devices tied across the
+supply or to a static pin, such as the MODE select switch, whose gate sits at
+VDD, and the bench prints 3.6 V for them. The signal path stays below it, as
+the ``stress`` logs of the same run show for the worst device of each corner.
 
 .. figure:: sweep_tt.png
 
@@ -161,6 +121,13 @@ scanning the ``stress`` run folders of the same run with
    segmented mode. Written by ``scripts/plot_sweep.py`` from the ``sweep``
    run folder of the same sign-off run. The dotted line marks the input power
    at OP1dB.
+
+Stability in a package
+----------------------
+
+The amplifier is stable with bond wires of 1 nH on VDD and 0.5 nH on each
+ground pin, in both modes and at every corner (``package`` rows). The package
+and its results are described in the note on package oscillation.
 
 Area
 ----
@@ -172,7 +139,14 @@ the layout guide. The other blocks are not drawn yet.
 Limits of this release
 ----------------------
 
-The rows that the design misses, with their best figures, are listed in
-``signoff/pending``. The model and the planted circuit faults are not built
-yet and are listed there as well, as is the stage row of the output stage,
-whose bench is not merged yet.
+PAE at compression misses its rows at ss_hot (18 %) and at typical (25 %),
+and the rows stay in ``signoff/pending`` with their best figures and the
+attempts recorded in the notes on slow-corner compression and typical PAE.
+The behavioural model, its comparison with the transistors and the planted
+fault that moves a model figure are not built yet and are listed there as
+well. The noise floor has not been estimated. The input match is a stretch
+row and reads about -7.5 to -9.7 dB, against a goal of -10 dB.
+
+Crossed corners (sf, fs, and ss and ff with the opposite supply and
+temperature) are not part of CI. Their last run is recorded in the crossed
+corners table.

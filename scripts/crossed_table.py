@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "mahsplitgate_crossed"
 BENCHES = ("tone", "sparam", "idle", "stress")
 CORNERS = ("sf", "fs", "ss_cold_high", "ff_hot_low")
-VERDICT = re.compile(r"^row (\S+), (met|missed)[^:]*: .* at (\S+)\s*$")
+VERDICT = re.compile(r"^row (\S+), (.*)$")
 
 
 def commit():
@@ -21,31 +21,33 @@ def commit():
 
 
 def bench_rows(bench):
+    """Values of each row at each crossed corner, with the line signoff printed for the row."""
     folder = ROOT / "build" / "signoff" / f"{CONFIG}.sim.{bench}" / "spec"
     log = ROOT / "build" / "crossed" / f"{bench}.log"
     if not log.is_file():
         raise SystemExit(f"error: {log} is missing; run make crossed first")
-    status = {}
+    verdicts = {}
     for line in log.read_text(errors="replace").splitlines():
         match = VERDICT.match(line.strip())
         if match:
-            status[(match.group(1), match.group(3))] = match.group(2)
-    rows = []
-    values = folder / "values.csv"
-    if values.is_file():
-        with open(values, newline="") as handle:
+            verdicts[match.group(1)] = match.group(2)
+    values = {}
+    units = {}
+    table = folder / "values.csv"
+    if table.is_file():
+        with open(table, newline="") as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].split()[0]
-                if corner not in CORNERS:
-                    continue
-                verdict = status.get((record["row"], corner), "not judged")
-                rows.append((record["row"], corner, record["value"], record["unit"], verdict))
-
-    # corners that printed nothing count as failures
-    seen = {corner for _, corner, _, _, _ in rows}
-    for corner in CORNERS:
-        if corner not in seen:
-            rows.append(("(bench)", corner, "", "", "no figure: the run failed, see its log"))
+                if corner in CORNERS:
+                    values.setdefault(record["row"], {})[corner] = record["value"]
+                    units[record["row"]] = record["unit"]
+    rows = []
+    for row in sorted(set(values) | set(verdicts)):
+        cells = [f"{values.get(row, {}).get(corner, 'no figure')} {units.get(row, '')}".strip()
+                 for corner in CORNERS]
+        rows.append((row, cells, verdicts.get(row, "no line printed")))
+    if not rows:
+        rows.append(("(bench)", ["no figure"] * len(CORNERS), "the run failed, see its log"))
     return rows
 
 
@@ -59,7 +61,8 @@ def main():
         "The corners are sf and fs at 3.3 V and 27 C, ss at 3.6 V and -20 C with",
         "best-case passives (ss_cold_high), and ff at 3.0 V and 85 C with worst-case",
         "passives (ff_hot_low). The device-voltage row runs at 3.6 V everywhere.",
-        "The verdict column is the line that ``signoff sim`` printed for the row.",
+        "The last column is the line that ``signoff sim`` printed for the row, which",
+        "names the worst of the four corners.",
         "",
         f"This table was written by ``scripts/crossed_table.py`` from the runs on commit {commit()}.",
         "",
@@ -68,15 +71,11 @@ def main():
         "",
         "   * - Bench",
         "     - Row",
-        "     - Corner",
-        "     - Value",
-        "     - Verdict",
-    ]
+    ] + [f"     - {corner}" for corner in CORNERS] + ["     - Line printed by signoff sim"]
     for bench in BENCHES:
         print(f"reading {bench}", flush=True)
-        for row, corner, value, unit, verdict in bench_rows(bench):
-            lines += [f"   * - {bench}", f"     - {row}", f"     - {corner}",
-                      f"     - {value} {unit}".rstrip(), f"     - {verdict}"]
+        for row, cells, verdict in bench_rows(bench):
+            lines += [f"   * - {bench}", f"     - {row}"] + [f"     - {cell}" for cell in cells] + [f"     - {verdict}"]
     target = ROOT / "doc" / "crossed_corners.rst"
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target.relative_to(ROOT)}", flush=True)

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
+RST_BEGIN = ".. results table: begin"
+RST_END = ".. results table: end"
 
 
 def rows_of(config):
@@ -101,15 +103,38 @@ def main():
              f"simulated from its extracted layout or every block from its schematic.\n\n{body}\n\n"
              f"The drawn output stage alone, between its baluns:\n\n{stage_body}\n\n"
              f"Area of the drawn output stage: {area:.0f} um2.\n{END}")
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"{readme} has no results table markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + block + tail)
-    print(f"wrote {len(body.splitlines()) - 2} rows and the stage into {readme}")
+    replace_between(readme, BEGIN, END, block)
+    print(f"wrote {len(body.splitlines()) - 2} rows and the stage into {readme}", flush=True)
+
+    # the datasheet takes the same rows as a list table
+    datasheet = ROOT / "doc" / "datasheet.rst"
+    caption = (f"Written by ``scripts/results_table.py`` from the same runs on commit {commit}. "
+               f"The drawn output stage measures {area:.0f} um2.")
+    rst = "\n".join([RST_BEGIN, "", caption, "", rst_table(body), "", rst_table(stage_body), "", RST_END])
+    replace_between(datasheet, RST_BEGIN, RST_END, rst)
+    print(f"wrote the same rows into {datasheet}", flush=True)
     return 0
+
+
+def replace_between(path, begin, end, block):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise SystemExit(f"error: {path} has no results table markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + block + tail)
+
+
+def rst_table(markdown):
+    """A markdown table as an RST list table."""
+    rows = [line.strip().strip("|").split("|") for line in markdown.splitlines()
+            if line.startswith("|") and not line.startswith("|---")]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        cells = [cell.strip() or " " for cell in row]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

@@ -332,12 +332,15 @@ def ringing(table):
     return worst
 
 
+def emit_ringing(table, label):
+    worst = ringing(table)
+    emit(f"cm_ring_{label}", worst["cm"])
+    emit(f"dm_ring_{label}", worst["dm"])
+
+
 def kick(folder):
     for mode, label in MODES:
-        table = waveform.read_table(os.path.join(folder, f"kick_{mode}.txt"))
-        worst = ringing(table)
-        emit(f"cm_ring_{label}", worst["cm"])
-        emit(f"dm_ring_{label}", worst["dm"])
+        emit_ringing(waveform.read_table(os.path.join(folder, f"kick_{mode}.txt")), label)
 
 
 # segment balance under mismatch
@@ -439,10 +442,7 @@ def package_tone(table, label):
 
 def package(folder):
     for mode, label in MODES:
-        kicked = waveform.read_table(os.path.join(folder, f"package_kick_{mode}.txt"))
-        worst = ringing(kicked)
-        emit(f"cm_ring_{label}", worst["cm"])
-        emit(f"dm_ring_{label}", worst["dm"])
+        emit_ringing(waveform.read_table(os.path.join(folder, f"package_kick_{mode}.txt")), label)
 
         started = waveform.read_table(os.path.join(folder, f"package_idle_{mode}.txt"),
                                       required=("i(vsupply)",))
