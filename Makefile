@@ -66,7 +66,7 @@ CROSSED_BENCHES := tone sparam idle stress
 crossed: setup
 	mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do \
-	  ( signoff sim -j 2 $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) > build/crossed/$$bench.log 2>&1 ; \
+	  ( signoff sim -j 2 --samples 0 $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) > build/crossed/$$bench.log 2>&1 ; \
 	    echo "$$bench exit $$?" >> build/crossed/$$bench.log ) & \
 	done; wait
 	$(PYTHON) scripts/crossed_table.py

@@ -51,6 +51,17 @@ def bench_rows(bench):
     return rows
 
 
+def printed_figures(bench):
+    """What each run printed, or why it printed nothing, by corner."""
+    log = ROOT / "build" / "crossed" / f"{bench}.log"
+    printed = {}
+    for line in log.read_text(errors="replace").splitlines():
+        words = line.split(" ", 2)
+        if len(words) == 3 and words[0] == bench and words[1].rstrip(":") in CORNERS:
+            printed[words[1].rstrip(":")] = words[2].strip()
+    return [(corner, printed.get(corner, "nothing printed")) for corner in CORNERS]
+
+
 def main():
     lines = [
         "Crossed corners",
@@ -76,6 +87,20 @@ def main():
         print(f"reading {bench}", flush=True)
         for row, cells, verdict in bench_rows(bench):
             lines += [f"   * - {bench}", f"     - {row}"] + [f"     - {cell}" for cell in cells] + [f"     - {verdict}"]
+    lines += [
+        "",
+        "Each run printed these figures, or the reason it printed none.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Bench",
+        "     - Corner",
+        "     - Printed",
+    ]
+    for bench in BENCHES:
+        for corner, text in printed_figures(bench):
+            lines += [f"   * - {bench}", f"     - {corner}", f"     - {text}"]
     target = ROOT / "doc" / "crossed_corners.rst"
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target.relative_to(ROOT)}", flush=True)
