@@ -214,8 +214,10 @@ Review of the revised plan
    * - At ff_cold and 3.6 V the tracking levels fall and CG2 takes more of
        the drain swing.
      - high
-     - The feed from VDD lifts gb2 to 3.22 V at ff_cold, so CG2's source
-       peaks near 3.2 V, under its ring at 3.38 V.
+     - The feed from VDD lifts gb2 to 3.35 V at ff_cold, so CG2 keeps its
+       share. No pair of the stack reaches 3.6 V at any corner at 3.6 V; the
+       AB tuning capacitor, which saw 3.85 V across the pair at ss_hot, now
+       returns each side to the centre tap.
      - ``stress`` at every corner on the extracted stage, worst device and
        pair printed.
    * - A tracking gate on the driver's cascode would put 3.6 V from its drain

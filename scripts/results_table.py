@@ -99,8 +99,9 @@ def main():
     stage_body, area = stage_lines(values_csv.parent.parent.parent / "pa_output")
     block = (f"{BEGIN}\nWritten by `scripts/results_table.py` from the `spec/values.csv` of "
              f"`signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` "
-             f"on commit {commit}. The column \"from\" says whether the output stage was "
-             f"simulated from its extracted layout or every block from its schematic.\n\n{body}\n\n"
+             f"on commit {commit}. In the first table the output stage is simulated from its extracted "
+             f"layout and the other blocks from their schematics. The column \"from\" is signoff's word for "
+             f"the run, which is schematic whenever one block of the run is.\n\n{body}\n\n"
              f"The drawn output stage alone, between its baluns:\n\n{stage_body}\n\n"
              f"Area of the drawn output stage: {area:.0f} um2.\n{END}")
     replace_between(readme, BEGIN, END, block)

@@ -78,3 +78,24 @@ Without ``-j``, signoff runs as many samples at once as it finds cores.
 Note that the operating point is taken from ``op``. The amplifier has no
 bistable node, so the transient fallback that ngspice takes when the
 operating point fails reaches the same state.
+
+After the bias changes
+----------------------
+
+The figures above were taken before the AB segment was cut from 4.25 mA to
+3.9 mA a side and the cascode gates moved to the tracking reference. The
+``balance`` bench of ``signoff run signoff/mahsplitgate.toml`` on 055970b
+gives:
+
+==================  ====================  ===========
+figure              least to greatest     limit
+==================  ====================  ===========
+AB imbalance        0.16 to 4.07 %        3 % at most
+C imbalance         0.30 to 19.19 %       20 % at most
+tone gain           22.24 to 23.25 dB      20.3 dB at least
+==================  ====================  ===========
+
+Three of the 20 samples now exceed the AB limit, the worst at 4.07 %. With
+less overdrive the AB current moves more for the same threshold mismatch, so
+the row is listed in ``signoff/pending`` and the limit stays as derived
+above.

@@ -18,12 +18,12 @@ with process, supply and temperature.
      - All-AB back-off PAE
      - Run
    * - tt
-     - TT_BENEFIT
-     - TT_SEG
-     - TT_SEGPAE
-     - TT_AB
-     - TT_ABPAE
-     - ``signoff run signoff/mahsplitgate.toml`` on 17b6e98
+     - 2.01 points
+     - 16.61 dBm
+     - 12.0 %
+     - 13.77 dBm
+     - 5.62 %
+     - ``signoff run signoff/mahsplitgate.toml`` on 055970b
    * - ss_hot
      - 1.40 points
      - 14.08 dBm
@@ -46,14 +46,14 @@ with process, supply and temperature.
      - 8.17 %
      - same run
 
-The benefit is smallest at ss_hot, 1.4 points against the plan's 2 points
-there. At 85 C the class-C segment turns on later and its gain expansion
+The benefit meets its row at tt with 0.01 points to spare. It is smallest at
+ss_hot, 1.4 points against the plan's 2 points there. At 85 C the class-C segment turns on later and its gain expansion
 comes closer to compression, so it lifts the back-off PAE less. The PAE that
 each mode reaches at its own back-off point is printed by the bench too, and
 all-AB mode always compresses lower, because its gain is 5 to 7 dB higher and
 the driver saturates first.
 
 The ss_hot, ss_cold and ff_cold runs were made on e75f483, whose pa_bias held
-gb1 in power-down with a PMOS switch instead of the resistor of 17b6e98. The
+gb1 in power-down with a PMOS switch instead of the resistor of 055970b. The
 two differ only by the 5 uA that the resistor adds to the gb1 branch in
 operation.
