@@ -40,7 +40,7 @@ XRtrack_foot track_foot bias_return VSS rppd w=2u l=18u ; 2.3 kohm
 * gb1 sits a PMOS threshold above the tracking level, which leaves the CS
 * drain about 0.4 V at the current peak
 XMshift track track gb1 gb1 sg13_hv_pmos w=160u l=0.45u ng=16 ad=27.2p as=32.6p pd=174.8u ps=208.2u ; 100 uA from the mirror at 0.6 uA/um, in its own nwell
-* gb2: the tracking level, a second replica and about 0.3 of VDD from the feed
+* gb2: the tracking level, a second replica and a share of VDD from the feed
 XRg2_feed VDD gb2 VDD rppd w=2u l=19u ; 2.5 kohm
 XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 90 uA/um at typical, so gb2 nears VDD at 3.0 V
 XRg2_foot g2_foot track VSS rppd w=2u l=3.5u ; 0.45 kohm

@@ -208,8 +208,8 @@ Review of the revised plan
    * - A CG2 gate that scales with VDD sits near 2.3 V at ss_hot and puts
        the stack back in triode.
      - high
-     - gb2 is the tracking level plus about 0.3 of VDD from its feed
-       resistor, 2.91 V at ss_hot and 3.08 V at tt.
+     - gb2 is the tracking level plus a share of VDD from its feed
+       resistor, 2.95 V at ss_hot and 3.16 V at tt.
      - ``sweep`` prints the stack's knees at ss_hot.
    * - At ff_cold and 3.6 V the tracking levels fall and CG2 takes more of
        the drain swing.
