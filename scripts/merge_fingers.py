@@ -54,7 +54,7 @@ def merge(lines, names=None):
             fingers = int(params.get("ng", "1"))
             group = merged.get(key)
             if group is None:
-                group = {"index": len(output), "fingers": 0, **{name: 0.0 for name in SUMMED}}
+                group = {"fingers": 0, **{name: 0.0 for name in SUMMED}}
                 merged[key] = group
                 output.append(key)
             group["fingers"] += fingers
