@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export KLAYOUT_PATH
 
-.PHONY: all setup test check bench sweep signoff pending readme crossed clean gds extract layout-plot
+.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record clean gds extract layout-plot
 
 all: check
 
@@ -71,12 +71,30 @@ crossed: setup
 	done; wait
 	$(PYTHON) scripts/crossed_table.py
 
+# the model bench at every corner, outside CI, then its back-off sweeps and a
+# long OFDM record from those tables
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+MODEL_RUNS := build/signoff/mahsplitgate.sim.model/spec/model
+model-corners: setup
+	mkdir -p build
+	signoff sim -j 4 --samples 0 $(CONFIG) model --corner $(MODEL_CORNERS) > build/model_corners.log 2>&1 ; \
+	  status=$$? ; tail -n 12 build/model_corners.log ; exit $$status
+
+model-record: setup
+	$(PYTHON) scripts/model_corners.py $(MODEL_RUNS) doc/model_corners.rst
+
 pending:
 	@cat signoff/pending
 
 # results table of the README from the last run's values
 readme: setup
 	$(PYTHON) scripts/results_table.py build/signoff/mahsplitgate/spec/values.csv
+
+# datasheet curves from the last sign-off run at typical
+RUNS := build/signoff/mahsplitgate/spec
+plots: setup layout-plot
+	$(PYTHON) scripts/plot_sweep.py $(RUNS)/sweep/tt 3.3 doc/sweep_tt.png
+	$(PYTHON) scripts/plot_model.py $(RUNS)/model/tt $(RUNS)/modes/tt 3.3 doc
 
 clean:
 	rm -rf build

@@ -19,12 +19,11 @@ Operation
 ---------
 
 You supply 3.0 to 3.6 V on VDD and sink a 50 uA reference into IREF. EN and
-MODE are static pins at 0 V or VDD. The three ground pins must each have
-their own bond wire to the board ground, and the RF source and load must
-return to the board ground, not to one of the pins. A shared ground wire
-closes a loop from the output balun's return to the input balun's reference,
-which oscillates near 2.4 GHz in all-AB mode (see the note on package
-oscillation).
+MODE are static pins at 0 V or VDD. Give each of the three ground pins its own
+bond wire to the board ground, and return the RF source and load to the board
+ground, not to one of the pins. A shared ground wire closes a loop from the
+output balun's return to the input balun's reference, which oscillates near
+2.4 GHz in all-AB mode (see the note on package oscillation).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -99,13 +98,16 @@ Performance
 The conditions are those of the specification: the typical corner is tt at
 3.3 V and 27 C, ss_hot is ss at 3.0 V and 85 C, ss_cold is ss at 3.0 V and
 -20 C, ff_cold is ff at 3.6 V and -20 C. The device-voltage row runs every
-corner at 3.6 V. Every figure below comes from transistors: the output stage
-from its extracted layout (Magic's netlist with its parallel fingers merged)
-and the driver, bias generator and power-down from their schematics. The
-column "from" repeats signoff's word for the run, which is "schematic"
-whenever one block of the run is a schematic, and "layout" for the drawn
-stage on its own. No figure comes from a model, because the model is not
-built yet. The quiescent current is given over 20 mismatch samples.
+corner at 3.6 V, and the quiescent current and the segment balance are given
+over 20 mismatch samples at tt.
+
+Each row says where its figure comes from. Extracted means a transistor run in
+which the output stage is its extracted layout (Magic's netlist with its
+parallel fingers merged) and the driver, bias generator and power-down are
+their schematics, since only the output stage is drawn. Model means the
+behavioural model described below. Schematic means the lumped baluns alone.
+The tables are written by ``scripts/results_table.py`` from one sign-off run,
+which the caption names, and the README carries the same tables.
 
 .. results table: begin
 
@@ -499,17 +501,114 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
 
 .. results table: end
 
+Curves
+------
+
+.. figure:: sweep_tt.png
+
+   Output power, gain and PAE against available input power at tt in
+   segmented mode, extracted. Written by ``scripts/plot_sweep.py`` from the
+   ``sweep`` run folder of the sign-off run of the tables. The dotted line
+   marks the input power at OP1dB.
+
+.. figure:: modes_tt.png
+
+   Both modes at tt. Points are the extracted amplifier (``modes`` run
+   folder), lines the model (``model`` run folder), both of the sign-off run
+   of the tables. Left: output power and gain (squares, dashed) against input
+   power. Right: PAE against output power, with each mode's OP1dB dotted.
+   Written by ``scripts/plot_model.py``.
+
+Segmented mode gives up about 5 dB of small-signal gain against all-AB mode,
+and draws less quiescent current, for its efficiency in back-off. When you
+need the gain more than the efficiency, set MODE to 0 V. All-AB mode
+compresses at a lower output power, because no rising C-segment gain offsets
+the compression of the AB devices.
+
 The largest terminal voltage at 3.6 V belongs to devices tied across the
 supply or to a static pin, such as the MODE select switch, whose gate sits at
 VDD, and the bench prints 3.6 V for them. The signal path stays below it, as
 the ``stress`` logs of the same run show for the worst device of each corner.
 
-.. figure:: sweep_tt.png
+Behavioural model
+-----------------
 
-   Output power, gain and PAE against available input power at tt in
-   segmented mode. Written by ``scripts/plot_sweep.py`` from the ``sweep``
-   run folder of the same sign-off run. The dotted line marks the input power
-   at OP1dB.
+The model is a cascade of five tables in ``src/mahsplitgate/model.py``: the
+input balun, the driver, the interstage, the output stage and the output
+balun. Each table holds, against the peak differential amplitude at its
+input, the amplitude and phase at its output and the supply current of its
+block. The model bench (``signoff/mahsplitgate.toml``, bench ``model``) makes
+every table at the corner it is given, in two ngspice runs:
+
+- the driver between the input balun and the interstage, with the output
+  stage as its load at its bias and its drains held at the supply, fed from
+  the 50 ohm source;
+- the output stage between the interstage and the output balun into 50 ohm,
+  fed from a 50 ohm source on each side of the interstage primary.
+
+The output stage is the extracted layout in both runs. Each run steps the
+drive up in one transient, 2 dB steps to -14 dBm and 1 dB steps above, and
+reads every table row over the last 10 cycles of its step after checking that
+the output moved less than 0.05 dB between the step's last two 2 ns windows.
+A balun's table is its voltage ratio with the load it has in the amplifier,
+so the input balun and the interstage move with drive where their load is a
+gate. The bias draws a fixed current, the mean over the stage run.
+
+The cascade refuses an amplitude above the top of any table, and below the
+first row each block is linear with the first row's gain. The drive of each
+corner ends about 4 dB over that corner's compression point, which covers the
+compression point and the peaks of the OFDM-like signal at back-off (the note
+on model tables at high drive says why it stops there).
+
+At tt the same bench also sweeps the whole extracted amplifier with the same
+steps and prints the magnitude of the difference of the two compression
+points, which the specification holds to 0.5 dB (row ``model_agreement``).
+The staircase reads the same compression point as the ``sweep`` bench's
+separate 60 ns points to within a few hundredths of a dB: a scratch staircase
+with gear integration at tt on commit 256ff07 gave 16.57 dBm, and the
+``sweep`` bench 16.61 dBm.
+
+.. figure:: blocks_tt.png
+
+   AM-AM (voltage gain) and AM-PM (phase against the first step) of the
+   driver (solid) and the output stage (dashed) in both modes at tt, from the
+   model run folder of the sign-off run. The segmented stage expands by about
+   4 dB as its C segment turns on. Written by ``scripts/plot_model.py``.
+
+The OFDM-like signal carries seeded random 16-QAM on 2400 subcarriers of
+3.75 kHz (9 MHz occupied in a 10 MHz channel), sampled at 122.88 MHz in one
+periodic record of 32768 samples, and is clipped and filtered until its PAPR
+is 8 dB within 0.02 dB. The model sets its mean output 6 dB under its own
+OP1dB and takes the adjacent channel power in 9 MHz at 10 MHz offset on both
+sides, reporting the worse.
+
+.. figure:: ofdm_tt.png
+
+   Spectrum of the OFDM-like signal at the input and the output of the model
+   at tt, 6 dB under the model's OP1dB, smoothed over 64 bins. The dotted
+   lines bound the main and adjacent channels. From the model run folder of
+   the sign-off run, written by ``scripts/plot_model.py``.
+
+You can use the model on its own. ``Cascade.load(folder, "segmented")`` reads
+the tables that a model run leaves in its folder, ``sweep()`` gives the tone
+sweep, and ``output()`` and ``supply_current()`` take any complex envelope of
+the source EMF. ``make model-corners`` runs the model bench at every corner
+outside CI, and ``make model-record`` writes the back-off sweeps and a
+32-record OFDM run of those tables into the page on the model at every corner.
+
+Noise floor
+-----------
+
+ngspice has no periodic noise analysis, so the output noise is an estimate
+from ``.noise`` at the bias point, with no RF drive: the C segment is off and
+the stage's gain is its small-signal gain. The model bench runs it at every
+corner on the whole extracted amplifier (without KLU) with a noiseless 50 ohm
+load, and the model table lists the density, the power in a 10 MHz channel and
+the noise figure that follows from the source resistor's share. The same run
+sums the share of the poly resistors (rppd and rhigh), which is printed so
+that you can see that they are noisy devices in it. Under drive the noise
+folds from harmonics and the C segment adds its own, so the floor at the
+compression point will be higher than this estimate.
 
 Stability in a package
 ----------------------
@@ -521,21 +620,29 @@ and its results are described in the note on package oscillation.
 Area
 ----
 
-The drawn output stage measures 295.3 by 145.8 um (43040 um2, ``signoff run
-signoff/pa_output.toml`` on commit ffc0671). Its floor plan is described in
-the layout guide. The other blocks are not drawn yet.
+The drawn output stage measures 295.3 by 145.8 um (43040 um2, the
+``pa_output.area_um2`` figure of ``signoff run signoff/pa_output.toml`` in the
+run of the tables). Its floor plan is described in the layout guide, with
+its picture. The other blocks are not drawn.
 
-Limits of this release
-----------------------
+.. figure:: pa_output_layout.png
+
+   Wells, active, poly, metals and MIM of the drawn output stage, written by
+   ``make layout-plot`` from ``build/gds/pa_output.gds``.
+
+What was not run
+----------------
 
 PAE at compression misses its rows at ss_hot (18 %) and at typical (25 %),
-and the rows stay in ``signoff/pending`` with their best figures and the
-attempts recorded in the notes on slow-corner compression and typical PAE.
-The behavioural model, its comparison with the transistors and the planted
-fault that moves a model figure are not built yet and are listed there as
-well. The noise floor has not been estimated. The input match is a stretch
-row and reads about -7.5 to -9.7 dB, against a goal of -10 dB.
+and the AB segment's current balance misses its 3 % in some mismatch samples.
+These rows stay in ``signoff/pending`` with their best figures and the
+attempts recorded in the notes on slow-corner compression, typical PAE and
+segment balance. The input match and the model's ACLR are stretch rows and
+miss their goals, as the tables show.
 
-Crossed corners (sf, fs, and ss and ff with the opposite supply and
+The noise floor under drive is not simulated. The model is compared with the
+transistors at tt only, and has no memory: the bias network's response to the
+envelope (the C-segment loop settles in tens of ns) is left out of the OFDM
+spectrum. Crossed corners (sf, fs, and ss and ff with the opposite supply and
 temperature) are not part of CI. Their last run is recorded in the crossed
 corners table.

@@ -24,4 +24,5 @@ mahsplitgate
    notes/segmentation_benefit
    notes/package_oscillation
    notes/powerdown_stack
+   notes/model_timestep
    crossed_corners

@@ -49,6 +49,22 @@ def cell(values):
     return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
 
 
+# signoff's word for a run's netlist, in the datasheet's terms
+ORIGINS = {"schematic": "extracted", "layout": "extracted", "configured": "schematic"}
+
+
+def origin(spec, netlists):
+    """Where a row's figure comes from: the model, the extracted stage, or a schematic."""
+    if not netlists:
+        return "not run"
+    if spec["figure"].startswith("model."):
+        return "model against extracted" if spec["figure"] == "model.p1db_error_db" else "model"
+    unknown = netlists - set(ORIGINS)
+    if unknown:
+        raise SystemExit(f"error: unknown netlist word {sorted(unknown)[0]!r} for {spec['name']}")
+    return ", ".join(sorted({ORIGINS[word] for word in netlists}))
+
+
 def table(values_csv, config):
     specs = rows_of(config)
     found = OrderedDict()
@@ -62,10 +78,10 @@ def table(values_csv, config):
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, spec in specs.items():
         measured = found.get(name, {})
-        origin = ", ".join(sorted(sources.get(name, {"not run"})))
+        source = origin(spec, sources.get(name, set()))
         lines.append(f"| {name} | {spec['figure']} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cell(measured.get(corner, [])) for corner in CORNERS)
-                     + f" | {origin} |")
+                     + f" | {source} |")
     return "\n".join(lines)
 
 
@@ -84,6 +100,43 @@ def stage_lines(folder):
     return body, area
 
 
+MODEL_FIGURES = (
+    ("op1db_dbm", "OP1dB, segmented", "dBm"),
+    ("gain_db", "gain at -20 dBm, segmented", "dB"),
+    ("pae_p1db_segmented_pct", "PAE at OP1dB, segmented", "%"),
+    ("pae_backoff_segmented_pct", "PAE 6 dB under OP1dB, segmented", "%"),
+    ("op1db_all_ab_dbm", "OP1dB, all AB", "dBm"),
+    ("pae_p1db_all_ab_pct", "PAE at OP1dB, all AB", "%"),
+    ("pae_backoff_all_ab_pct", "PAE 6 dB under OP1dB, all AB", "%"),
+    ("benefit_pts", "segmented over all-AB PAE, 6 dB under the segmented OP1dB", "points"),
+    ("aclr_dbc", "ACLR, OFDM-like signal 6 dB under OP1dB", "dBc"),
+    ("pae_ofdm_pct", "PAE with that signal", "%"),
+    ("noise_dbm_hz", "output noise density, estimate from .noise", "dBm/Hz"),
+    ("noise_channel_dbm", "output noise in 10 MHz, estimate from .noise", "dBm"),
+    ("noise_figure_db", "noise figure, estimate from .noise", "dB"),
+    ("poly_share_pct", "share of the poly resistors in the output noise", "%"),
+    ("amp_op1db_dbm", "OP1dB of the transistor amplifier, same staircase", "dBm"),
+    ("p1db_error_db", "model OP1dB less the transistor amplifier's, magnitude", "dB"),
+)
+
+
+def model_lines(folder):
+    """The model bench's own figures at each corner, from the figures.csv of each run folder."""
+    found = {}
+    for corner in CORNERS:
+        path = folder / corner / "figures.csv"
+        if not path.is_file():
+            raise SystemExit(f"error: {path} is missing; the model bench did not finish at {corner}")
+        with open(path, newline="") as handle:
+            found[corner] = {record["name"]: float(record["value"]) for record in csv.DictReader(handle)}
+    lines = ["| figure | meaning | unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for name, meaning, unit in MODEL_FIGURES:
+        cells = [f"{found[corner][name]:.4g}" if name in found[corner] else "" for corner in CORNERS]
+        lines.append(f"| model.{name} | {meaning} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main():
     if len(sys.argv) < 2:
         print("usage: results_table.py VALUES_CSV [README]", file=sys.stderr)
@@ -97,12 +150,17 @@ def main():
                             capture_output=True, text=True).stdout.strip() or "unknown"
     body = table(values_csv, ROOT / "signoff" / "mahsplitgate.toml")
     stage_body, area = stage_lines(values_csv.parent.parent.parent / "pa_output")
+    model_body = model_lines(values_csv.parent / "model")
     block = (f"{BEGIN}\nWritten by `scripts/results_table.py` from the `spec/values.csv` of "
              f"`signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` "
-             f"on commit {commit}. In the first table the output stage is simulated from its extracted "
-             f"layout and the other blocks from their schematics. The column \"from\" is signoff's word for "
-             f"the run, which is schematic whenever one block of the run is.\n\n{body}\n\n"
+             f"on commit {commit}. In the column \"from\", extracted means a transistor run with the output stage "
+             f"from its extracted layout and the driver, bias and power-down from their schematics, model "
+             f"means the behavioural model of the model bench, and schematic means the lumped baluns alone."
+             f"\n\n{body}\n\n"
              f"The drawn output stage alone, between its baluns:\n\n{stage_body}\n\n"
+             f"The model bench's own figures, all from the model except the transistor amplifier's "
+             f"OP1dB, which comes from a staircase of the extracted amplifier in the same bench at tt:"
+             f"\n\n{model_body}\n\n"
              f"Area of the drawn output stage: {area:.0f} um2.\n{END}")
     replace_between(readme, BEGIN, END, block)
     print(f"wrote {len(body.splitlines()) - 2} rows and the stage into {readme}", flush=True)
@@ -111,7 +169,8 @@ def main():
     datasheet = ROOT / "doc" / "datasheet.rst"
     caption = (f"Written by ``scripts/results_table.py`` from the same runs on commit {commit}. "
                f"The drawn output stage measures {area:.0f} um2.")
-    rst = "\n".join([RST_BEGIN, "", caption, "", rst_table(body), "", rst_table(stage_body), "", RST_END])
+    rst = "\n".join([RST_BEGIN, "", caption, "", rst_table(body), "", rst_table(stage_body), "",
+                     "The model bench's own figures:", "", rst_table(model_body), "", RST_END])
     replace_between(datasheet, RST_BEGIN, RST_END, rst)
     print(f"wrote the same rows into {datasheet}", flush=True)
     return 0

@@ -14,14 +14,17 @@ class NotSettled(MeasurementError):
         self.delta_rel = delta_rel
 
 
-from . import loop, power, stability, stress, sweep, waveform  # noqa: E402
+from . import loop, model, ofdm, power, stability, staircase, stress, sweep, waveform  # noqa: E402
 
 __all__ = [
     "MeasurementError",
     "NotSettled",
     "loop",
+    "model",
+    "ofdm",
     "power",
     "stability",
+    "staircase",
     "stress",
     "sweep",
     "waveform",

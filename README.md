@@ -109,6 +109,18 @@ writes its extracted netlist, checks it for floating wells and merges its
 parallel fingers into one device each, which is the netlist that every bench
 simulates. The layout is described in `doc/layout.rst`.
 
+The behavioural model cascades AM-AM and AM-PM tables of the driver and the
+output stage, which the `model` bench simulates at each corner, with the
+baluns' voltage ratios. At tt the same bench sweeps the whole amplifier and
+compares the two compression points. Outside CI, the model runs at every
+corner and records its back-off sweeps and a longer OFDM record:
+
+```
+make model-corners   # the model bench at tt, ss_hot, ss_cold and ff_cold
+make model-record    # doc/model_corners.rst from those tables
+make plots           # the datasheet's curves from the last sign-off run
+```
+
 The crossed corners (sf and fs at 3.3 V and 27 C, ss at 3.6 V and -20 C, ff at
 3.0 V and 85 C) run outside CI:
 
@@ -122,11 +134,11 @@ make crossed    # tone, sparam, idle and stress at the crossed corners, then doc
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, the lumped baluns and the top level |
 | `benches/` | ngspice testbenches, one a measurement |
-| `src/mahsplitgate/` | measurement code: PAE, compression, settling, device voltages, mu |
+| `src/mahsplitgate/` | measurement code (PAE, compression, settling, device voltages, mu) and the behavioural model with its bench, OFDM-like signal and stepped drive |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits, the pending list and, in `signoff/crossed/`, the crossed corners |
 | `layout/` | the layout script of the output stage and the script of its picture |
-| `scripts/` | the results table of this page, the crossed-corner table, the run of every configuration, the floating-well check and the finger merge |
+| `scripts/` | the results table of this page, the datasheet's curves, the model's corner page, the crossed-corner table, the run of every configuration, the floating-well check and the finger merge |
 | `doc/` | datasheet, design review and design notes |
 
 The datasheet is `doc/datasheet.rst`.
