@@ -77,7 +77,8 @@ Plan review
        uncounted, overruns the CI time.
      - medium
      - The model compares with the transistors at typical only.
-     - Not built yet; listed in ``signoff/pending`` as ``model_bench``.
+     - ``model`` bench: the whole-amplifier staircase and ``p1db_error_db``
+       run at tt only, and the other corners take the block tables alone.
 
 Second reading
 --------------

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mahsplitgate import MeasurementError
-from mahsplitgate.model_bench import failures, noise_figures, read_raw
+from mahsplitgate.model_bench import MODES, failures, noise_figures, read_amplifier, read_driver, read_raw, read_stage
 from mahsplitgate.staircase import Staircase, available_levels
 
 FREQ = 2.5e9
@@ -174,3 +174,97 @@ def test_noise_without_output_fails():
     del vectors["onoise_spectrum"]
     with pytest.raises(MeasurementError, match="output noise"):
         noise_figures(vectors)
+
+
+# tables from synthetic staircases
+
+def staircase_columns(steps, gains, currents=None, every=2e-12):
+    """Node columns of a staircase whose node n carries the source times gains[n], a complex ratio each."""
+    t = np.arange(0.0, steps.stop_s + 1e-15, every)
+    times, levels = zip(*steps.points())
+    envelope = np.interp(t, times, levels)
+    columns = {"time": t}
+    for name, gain in gains.items():
+        wave = envelope * np.abs(gain) * np.cos(2 * np.pi * FREQ * t + np.angle(gain))
+        if name.endswith("_p"):
+            columns[f"v({name})"] = 1.2 + wave / 2
+            columns[f"v({name[:-2]}_n)"] = 1.2 - wave / 2
+        else:
+            columns[f"v({name})"] = wave
+    for name, current in (currents or {}).items():
+        columns[f"i({name})"] = -current(envelope)
+    return columns
+
+
+DRIVER_GAINS = {"source": 1.0, "in_p": 3.0 * np.exp(-0.2j), "drv_p": 12.0 * np.exp(2.0j),
+                "ab_p": 11.0 * np.exp(2.05j), "c_p": 10.0 * np.exp(1.9j)}
+
+
+def write_driver(folder, write_table, steps):
+    for mode in MODES:
+        columns = staircase_columns(steps, DRIVER_GAINS, {"vdriver": lambda e: 0.003 + 0.01 * e,
+                                                          "vbias": lambda e: 0.001 + 0 * e})
+        write_table(columns, f"driver_{mode}.txt")
+
+
+def test_driver_tables_hold_the_known_ratios(tmp_path, write_table):
+    steps = Staircase(available_levels([-20, -16, -12]))
+    write_driver(tmp_path, write_table, steps)
+    tables = read_driver(tmp_path, steps)["segmented"]
+    amplitude = np.array(available_levels([-20, -16, -12]))
+    balun, driver, interstage = tables["input_balun"], tables["driver"], tables["interstage"]
+    assert np.allclose(balun.input_v, amplitude, rtol=1e-4)
+    assert np.allclose(balun.gain_db, 20 * np.log10(3.0), atol=1e-3)
+    assert np.allclose(np.degrees(balun.phase_rad), np.degrees(-0.2), atol=0.05)
+    assert np.allclose(driver.gain_db, 20 * np.log10(4.0), atol=1e-3)
+    assert np.allclose(np.degrees(driver.phase_rad), np.degrees(2.2), atol=0.05)
+    assert np.allclose(interstage.gain_db, 20 * np.log10(11.0 / 12.0), atol=1e-3)
+    assert np.allclose(driver.supply_a, 0.003 + 0.01 * amplitude, rtol=1e-3)
+
+
+def test_driver_table_with_a_missing_mode_fails(tmp_path, write_table):
+    steps = Staircase(available_levels([-20, -16, -12]))
+    write_driver(tmp_path, write_table, steps)
+    (tmp_path / "driver_all_ab.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_driver(tmp_path, steps)
+
+
+def test_unsettled_driver_step_fails(tmp_path, write_table):
+    steps = Staircase(available_levels([-20, -16, -12]))
+    t, x = record(steps, settle_s=3e-9)
+    for mode in MODES:
+        columns = staircase_columns(steps, DRIVER_GAINS, {"vdriver": lambda e: 0.003 + 0 * e})
+        columns["v(drv_p)"] = 1.2 + 6.0 * x
+        columns["v(drv_n)"] = 1.2 - 6.0 * x
+        write_table(columns, f"driver_{mode}.txt")
+    with pytest.raises(MeasurementError, match="has not settled"):
+        read_driver(tmp_path, steps)
+
+
+def test_stage_tables_and_bias(tmp_path, write_table):
+    steps = Staircase([0.5, 1.0, 2.0])
+    gains = {"ab_p": 0.9, "c_p": 0.85, "out_p": 1.5 * np.exp(1.5j), "rfout": 0.75 * np.exp(1.2j)}
+    for mode in MODES:
+        columns = staircase_columns(steps, gains, {"vstage": lambda e: 0.01 + 0.02 * e,
+                                                   "vbias": lambda e: 0.00085 + 0 * e})
+        write_table(columns, f"stage_{mode}.txt")
+    tables = read_stage(tmp_path, steps)["all_ab"]
+    assert np.allclose(tables["stage"].input_v, 0.9 * np.array([0.5, 1.0, 2.0]), rtol=1e-4)
+    assert np.allclose(tables["stage"].gain_db, 20 * np.log10(1.5 / 0.9), atol=1e-3)
+    assert np.allclose(tables["output_balun"].gain_db, 20 * np.log10(0.5), atol=1e-3)
+    assert np.allclose(np.degrees(tables["output_balun"].phase_rad), np.degrees(-0.3), atol=0.05)
+    assert tables["bias"] == pytest.approx(0.00085, rel=1e-4)
+
+
+def test_amplifier_sweep_reads_power_and_pae(tmp_path, write_table):
+    levels = [-20, -18, -16, -14, -13, -12]
+    steps = Staircase(available_levels(levels))
+    # 20 dB of power gain from the EMF into 50 ohm: the load sees 5 times the EMF
+    columns = staircase_columns(steps, {"source": 1.0, "rfout": 5.0}, {"vsupply": lambda e: 0.02 + 0 * e})
+    write_table(columns, "amp_segmented.txt")
+    curve = read_amplifier(tmp_path, steps, levels, 3.0)
+    assert np.allclose(curve.gain, 20.0, atol=1e-3)
+    pout_w = 1e-3 * 10 ** ((np.array(levels) + 20.0) / 10)
+    pin_w = 1e-3 * 10 ** (np.array(levels) / 10)
+    assert np.allclose(curve.pae, 100 * (pout_w - pin_w) / 0.06, rtol=1e-3)

@@ -36,8 +36,6 @@ TYPICAL = "tt"
 DECKS = ("model_driver.sp", "model_stage.sp", "model_amp.sp", "model_noise.sp")
 CIRCUITS = ("baluns.spice", "pa_top.spice")
 FAILURE = re.compile(r"error|abort|too small|fatal|cannot|unable", re.IGNORECASE)
-
-
 PRINTED = {}
 
 
@@ -126,7 +124,11 @@ def driver_tables(folder, levels_dbm):
     steps = Staircase(available_levels(levels_dbm))
     (folder / "steps.spice").write_text(steps.spice(modes=len(MODES), sizing=0))
     simulate(folder, "model_driver.sp", [f"driver_{mode}.txt" for mode in MODES])
+    return read_driver(folder, steps)
 
+
+def read_driver(folder, steps):
+    """Input balun, driver and interstage tables of each mode from the driver staircase."""
     tables = {}
     for mode in MODES:
         table = waveform.read_table(folder / f"driver_{mode}.txt",
@@ -168,7 +170,11 @@ def stage_tables(folder, driver):
     steps = stage_levels(folder, driver)
     (folder / "steps.spice").write_text(steps.spice(modes=len(MODES), sizing=0))
     simulate(folder, "model_stage.sp", [f"stage_{mode}.txt" for mode in MODES])
+    return read_stage(folder, steps)
 
+
+def read_stage(folder, steps):
+    """Output stage and output balun tables of each mode, and the bias current, from the stage staircase."""
     tables = {}
     for mode in MODES:
         table = waveform.read_table(folder / f"stage_{mode}.txt",
@@ -202,6 +208,11 @@ def amplifier_sweep(folder, vdd, levels_dbm):
     steps = Staircase(available_levels(levels_dbm))
     (folder / "steps.spice").write_text(steps.spice(modes=1, sizing=0))
     simulate(folder, "model_amp.sp", ["amp_segmented.txt"])
+    return read_amplifier(folder, steps, levels_dbm, vdd)
+
+
+def read_amplifier(folder, steps, levels_dbm, vdd):
+    """Tone sweep of the whole amplifier from its staircase, gain referred to the first level."""
     table = waveform.read_table(folder / "amp_segmented.txt", required=("v(rfout)", "i(vsupply)"))
     t = table["time"]
     check_drift(steps, t, table["v(rfout)"], "amplifier")
