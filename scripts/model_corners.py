@@ -5,9 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mahsplitgate import MeasurementError
+from mahsplitgate import MeasurementError, ofdm
 from mahsplitgate.model import Cascade
-from mahsplitgate.model_bench import BACKOFF_DB, MODES, ofdm_figures
+from mahsplitgate.model_bench import BACKOFF_DB, MODES, OFDM_SEED, ofdm_figures
 from mahsplitgate.sweep import mode_benefit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +48,7 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     status = 0
+    where = runs.resolve().relative_to(ROOT) if runs.resolve().is_relative_to(ROOT) else runs
 
     sweeps, signals, missing = [], [], []
     for corner in CORNERS:
@@ -69,16 +70,18 @@ def main():
         "Model at every corner",
         "=====================",
         "",
-        "Written by ``scripts/model_corners.py`` from the tables of ``make model-corners`` "
-        f"(``signoff sim`` of the model bench at each corner, commit {commit}). Every figure "
-        "on this page comes from the model. The back-off PAE is read at the given distance "
-        "under each mode's own OP1dB.",
+        f"Written by ``scripts/model_corners.py`` on commit {commit} from the model bench's "
+        f"tables in ``{where}``, which ``make model-corners`` fills with ``signoff sim`` at "
+        "each corner and ``signoff run`` fills under its own folder. Every figure on this page "
+        "comes from the model. The back-off PAE is read at the given distance under each "
+        "mode's own OP1dB.",
         "",
         list_table(header, sweeps),
         "",
-        f"The OFDM-like record here is {RECORDS} records of the bench's length, each with its own "
-        f"seed, at {BACKOFF_DB:g} dB under the segmented OP1dB. The benefit is the segmented PAE "
-        "over the all-AB PAE at that output power.",
+        f"The OFDM-like signal here is {RECORDS} records of {ofdm.SAMPLES} samples, seeds "
+        f"{OFDM_SEED} to {OFDM_SEED + RECORDS - 1}, against the model bench's one record, at "
+        f"{BACKOFF_DB:g} dB under the segmented OP1dB. The benefit is the segmented PAE over the "
+        "all-AB PAE at that output power.",
         "",
         list_table(["corner", "benefit (points)", "mean output (dBm)", "least PAPR (dB)",
                     "lower ACLR (dBc)", "upper ACLR (dBc)", "PAE (%)"], signals),
