@@ -95,7 +95,136 @@ C imbalance         0.30 to 19.19 %       20 % at most
 tone gain           22.24 to 23.25 dB      20.3 dB at least
 ==================  ====================  ===========
 
-Three of the 20 samples now exceed the AB limit, the worst at 4.07 %. With
-less overdrive the AB current moves more for the same threshold mismatch, so
-the row is listed in ``signoff/pending`` and the limit stays as derived
-above.
+Three of the 20 samples now exceed the AB limit, the worst at 4.07 %. The
+row is listed in ``signoff/pending`` and the limit stays as derived above.
+
+Changes tried against the AB limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch library (``sg13g2_moshv_mismatch.lib``) gives every MOS
+instance a threshold error that falls with the square root of its area, and
+also a length error of 3 nm (one sigma) whatever its size. At 0.45 um the
+threshold of the high-voltage NMOS still rolls off with length, so the length
+error moves the AB current by a share that more current hardly reduces. A
+longer channel reduces it, and it also lowers the gain of the stage.
+
+Each change below was made on 626a714, with ``make gds extract`` rerun
+whenever ``circuits/pa_output.spice`` changed. The AB and C segments share
+one drawn row, which holds one channel length, so a longer AB channel also
+lengthens the C segment, and both replicas in ``circuits/pa_bias.spice`` were
+given the same length to keep their mirror ratios. The commands are listed
+after the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - AB imbalance, worst (sample)
+     - Samples outside 3 %
+     - C imbalance, worst
+     - Tone gain, least
+     - S21 at ss_hot
+     - PAE at OP1dB, tt
+     - OP1dB, tt
+   * - none, the circuit as it stands
+     - 4.07 % (12)
+     - 3 of 20
+     - 19.19 %
+     - 22.24 dB
+     - 17.07 dB (1)
+     - 24.46 % (1)
+     - 16.61 dBm (1)
+   * - AB segment at 4.25 mA a side (``XMsource_ab`` at 33 units)
+     - 3.96 % (12)
+     - 3 of 19 (2)
+     - 19.19 %
+     - 22.72 dB
+     - not run
+     - not run
+     - not run
+   * - row and both replicas at L = 0.55 um
+     - 2.44 % (8)
+     - 0 of 20
+     - 5.11 %
+     - 17.69 dB, all 20 under 20.3 dB
+     - 13.47 dB
+     - 22.65 %
+     - 16.74 dBm
+   * - row and both replicas at L = 0.5 um
+     - 3.54 % (9)
+     - 1 of 19 (3)
+     - 8.84 %
+     - 19.91 dB, 7 under 20.3 dB
+     - 15.31 dB
+     - not run
+     - not run
+   * - L = 0.5 um and the AB segment at 4.25 mA
+     - 3.47 % (9)
+     - 1 of 19 (3)
+     - 8.84 %
+     - 20.46 dB
+     - 16.14 dB
+     - 23.46 %
+     - 16.51 dBm
+
+(1) From ``signoff run signoff/mahsplitgate.toml`` on 055970b, the run of
+the table above. (2) Sample 10 stopped in its operating point with a time
+step too small, so it has no figures. (3) Sample 17 stopped in the same way.
+
+More current moved the worst sample by 0.1 point, as the length error
+predicts, and the 0.5 um rows read within 0.08 point of each other sample by
+sample at 3.9 and 4.25 mA. The 0.55 um row is the only change that meets the
+limit, but it takes 3.6 dB off S21 at ss_hot, puts every sample under the
+balance_gain limit and lowers PAE at compression by 1.8 points. The 0.5 um row
+with 4.25 mA keeps S21 at ss_hot above 16 dB, but still leaves sample 9 at
+3.47 % and lowers PAE at compression to 23.46 %.
+
+Retuning the AB secondary and a different AB width at the longer channel
+were also run through ``sparam`` alone, with the mirror set for 3.9 mA in
+each. Neither gives the gain back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - S21 at tt
+     - S21 at ss_hot
+   * - L = 0.55 um, as in the table above
+     - 18.93 dB
+     - 13.47 dB
+   * - L = 0.55 um, AB tuning capacitors ``XCab_p`` and ``XCab_n`` at 6.5 um
+     - 19.11 dB
+     - not run
+   * - L = 0.55 um, the same capacitors at 5.5 um
+     - 19.09 dB
+     - not run
+   * - L = 0.55 um, AB segment 120 um in 24 fingers
+     - 19.04 dB
+     - 14.08 dB
+   * - L = 0.5 um, AB segment 180 um in 36 fingers
+     - no operating point
+     - 14.00 dB
+
+No change meets the AB limit without breaking the gain rows or lowering PAE
+at compression, so the circuit stays as it was and ``balance_ab`` stays in
+``signoff/pending``.
+
+The runs were made from the worktree with these commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Runs
+   * - ``signoff sim -j 3 signoff/mahsplitgate.toml balance --corner tt --samples 20``
+     - balance of the circuit as it stands, of 4.25 mA and of 0.55 um
+   * - ``signoff sim -j 2 signoff/mahsplitgate.toml balance --corner tt --samples 20``
+     - balance of both 0.5 um rows
+   * - ``signoff sim signoff/mahsplitgate.toml sparam --corner ss_hot --samples 0``
+     - S21 at ss_hot of 0.55 um
+   * - ``signoff sim signoff/mahsplitgate.toml sparam --corner tt --samples 0``
+     - S21 at tt of 0.55 um, also with the tuning capacitors changed
+   * - ``signoff sim signoff/mahsplitgate.toml sparam --corner tt,ss_hot --samples 0``
+     - S21 of both 0.5 um rows and of the two AB widths
+   * - ``signoff sim signoff/mahsplitgate.toml sweep --corner tt --samples 0``
+     - PAE and OP1dB of 0.55 um and of 0.5 um at 4.25 mA
