@@ -48,9 +48,9 @@ XRg2_foot g2_foot track VSS rppd w=2u l=3.5u ; 0.45 kohm
 * ring at 0.94 of VDD, switched off with EN
 XRring_top VDD ring VDD rppd w=2u l=10u ; 1.3 kohm
 XRring_bottom ring bias_return VSS rppd w=1u l=80u ; 20.8 kohm, 150 uA at 3.3 V
-* The tap alone trails a 20 ns supply ramp by up to 0.8 V, while s2 follows the supply a threshold
-* under gb2, so CG2's isolated p-well came up forward-biased against its ring. The bypass keeps the
-* ring above s2 during the ramp and has no effect at DC.
+* Through the tap alone the ring trailed a 20 ns supply ramp by over 0.8 V, while s2 follows the
+* supply a threshold under gb2, so CG2's isolated p-well came up forward-biased against its ring.
+* The bypass keeps the ring above s2 during the ramp and has no effect at DC.
 XCring_bypass VDD ring cap_cmim w=82u l=82u ; 10 pF
 
 * select vg_c by MODE

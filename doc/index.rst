@@ -25,4 +25,5 @@ mahsplitgate
    notes/package_oscillation
    notes/powerdown_stack
    notes/model_timestep
+   notes/ring_ramp
    crossed_corners
