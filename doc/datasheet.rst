@@ -111,7 +111,7 @@ which the caption names, and the README carries the same tables.
 
 .. results table: begin
 
-Written by ``scripts/results_table.py`` from the same runs on commit 055970b. The drawn output stage measures 43040 um2.
+Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signoff run signoff/mahsplitgate.toml`` and ``signoff run signoff/pa_output.toml`` on commit c1e7ec6, the runs of the README's table. The drawn output stage measures 43040 um2.
 
 .. list-table::
    :header-rows: 1
@@ -133,61 +133,61 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 17.07
      - 24.11
      - 25.18
-     - schematic
+     - extracted
    * - op1db
      - sweep.op1db_dbm
      - ≥ 14
      - dBm
-     - 16.61
-     - 14.11
-     - 15.76
-     - 17.98
-     - schematic
+     - 16.7
+     - 14.23
+     - 15.86
+     - 18.04
+     - extracted
    * - pae_p1db
      - sweep.pae_p1db_pct
      - ≥ 18
      - %
-     - 24.46
-     - 16.96
-     - 24.38
-     - 28.94
-     - schematic
+     - 24.82
+     - 17.31
+     - 24.81
+     - 29.33
+     - extracted
    * - pae_p1db_typical
      - sweep.pae_p1db_pct
      - ≥ 25
      - %
-     - 24.46
+     - 24.82
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - pae_backoff
      - sweep.pae_backoff_pct
      - ≥ 6
      - %
-     - 11.96
-     - 7.896
-     - 11.62
-     - 14.37
-     - schematic
+     - 12.21
+     - 8.098
+     - 11.87
+     - 14.63
+     - extracted
    * - pae_backoff_typical
      - sweep.pae_backoff_pct
      - ≥ 9
      - %
-     - 11.96
+     - 12.21
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - segmentation_benefit
      - modes.pae_backoff_gain_pts
      - ≥ 2
      - points
-     - 2.013
+     - 2.078
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - device_voltage
      - stress.vmax_v
      - ≤ 3.6
@@ -196,7 +196,7 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 3.6
      - 3.6
      - 3.6
-     - schematic
+     - extracted
    * - stability
      - sparam.mu_min
      - ≥ 1
@@ -205,7 +205,7 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 1.018
      - 1.018
      - 1.03
-     - schematic
+     - extracted
    * - quiescent_current
      - idle.iq_ma
      - ≤ 25
@@ -214,34 +214,34 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - function_typical
      - tone.gain_db
      - ≥ 16
      - dB
-     - 22.82
+     - 22.91
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - function
      - tone.gain_db
      - ≥ 16
      - dB
-     - 22.82
-     - 17.45
-     - 24.19
-     - 26.62
-     - schematic
+     - 22.91
+     - 17.48
+     - 24.3
+     - 26.76
+     - extracted
    * - model_agreement
      - model.p1db_error_db
      - ≤ 0.5
      - dB
+     - 0.2053
      -  
      -  
      -  
-     -  
-     - not run
+     - model against extracted
    * - input_match
      - sparam.s11_max_db
      - ≤ -10 (stretch)
@@ -250,160 +250,160 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - -7.963
      - -7.438
      - -9.698
-     - schematic
+     - extracted
    * - aclr
      - model.aclr_dbc
      - ≤ -30 (stretch)
      - dBc
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - -28.77
+     - -26.23
+     - -27.76
+     - -29.74
+     - model
    * - drain_level
      - sweep.drain_drop_mv
      - ≤ 50
      - mV
-     - 0.2217
-     - 0.2197
-     - 0.2077
-     - -0.02532
-     - schematic
+     - 0.2062
+     - 0.2072
+     - 0.2234
+     - -0.09476
+     - extracted
    * - idle_no_rf
      - idle.rf_residual_mv
      - ≤ 1
      - mV
-     - 1.332e-12
-     - 1.554e-12
-     - 1.11e-12
-     - 1.554e-12
-     - schematic
+     - 1.221e-12
+     - 4.441e-13
+     - 2.442e-12
+     - 8.882e-13
+     - extracted
    * - ringing_cm_segmented
      - kick.cm_ring_segmented
      - ≤ 0.1
      -  
-     - 0.01085
-     - 0.0135
-     - 0.01327
-     - 0.0102
-     - schematic
+     - 0.01077
+     - 0.01349
+     - 0.01324
+     - 0.01015
+     - extracted
    * - ringing_cm_all_ab
      - kick.cm_ring_all_ab
      - ≤ 0.1
      -  
-     - 0.01116
-     - 0.01347
+     - 0.01124
+     - 0.0135
      - 0.01325
-     - 0.01091
-     - schematic
+     - 0.01096
+     - extracted
    * - ringing_dm_segmented
      - kick.dm_ring_segmented
      - ≤ 0.1
      -  
-     - 7.647e-05
-     - 6.834e-05
-     - 9.312e-05
-     - 9.096e-05
-     - schematic
+     - 9.29e-05
+     - 6.854e-05
+     - 9.25e-05
+     - 9.453e-05
+     - extracted
    * - ringing_dm_all_ab
      - kick.dm_ring_all_ab
      - ≤ 0.1
      -  
-     - 9.386e-05
-     - 5.936e-05
-     - 6.658e-05
-     - 8.195e-05
-     - schematic
+     - 9.16e-05
+     - 9.226e-05
+     - 7.957e-05
+     - 7.754e-05
+     - extracted
    * - package_ringing_cm_segmented
      - package.cm_ring_segmented
      - ≤ 0.1
      -  
-     - 0.004714
-     - 0.005685
-     - 0.005947
+     - 0.004734
+     - 0.005695
+     - 0.005953
      - 0.004286
-     - schematic
+     - extracted
    * - package_ringing_cm_all_ab
      - package.cm_ring_all_ab
      - ≤ 0.1
      -  
-     - 0.003643
-     - 0.005626
-     - 0.005837
-     - 0.00379
-     - schematic
+     - 0.003653
+     - 0.005641
+     - 0.005842
+     - 0.003788
+     - extracted
    * - package_ringing_dm_segmented
      - package.dm_ring_segmented
      - ≤ 0.1
      -  
-     - 8.693e-05
-     - 9.11e-05
-     - 9.476e-05
-     - 7.463e-05
-     - schematic
+     - 8.709e-05
+     - 8.858e-05
+     - 9.466e-05
+     - 7.607e-05
+     - extracted
    * - package_ringing_dm_all_ab
      - package.dm_ring_all_ab
      - ≤ 0.1
      -  
-     - 8.164e-05
-     - 5.911e-05
-     - 6.332e-05
-     - 9.635e-05
-     - schematic
+     - 8.404e-05
+     - 8.91e-05
+     - 7.083e-05
+     - 9.656e-05
+     - extracted
    * - package_idle_segmented
      - package.rf_residual_segmented_mv
      - ≤ 1
      - mV
-     - 0.006663
+     - 0.006651
      - 0.04646
-     - 0.138
-     - 0.0005058
-     - schematic
+     - 0.1389
+     - 0.000514
+     - extracted
    * - package_idle_all_ab
      - package.rf_residual_all_ab_mv
      - ≤ 1
      - mV
-     - 0.005117
-     - 0.01745
-     - 0.01362
-     - 0.0005281
-     - schematic
+     - 0.005129
+     - 0.01748
+     - 0.01363
+     - 0.0005251
+     - extracted
    * - package_spur_segmented
      - package.spur_segmented_dbc
      - ≤ -40
      - dBc
-     - -67.92
-     - -72.89
-     - -69.33
-     - -62.9
-     - schematic
+     - -72.78
+     - -80.03
+     - -65.08
+     - -62.31
+     - extracted
    * - package_spur_all_ab
      - package.spur_all_ab_dbc
      - ≤ -40
      - dBc
-     - -68.25
-     - -73.4
-     - -72.55
-     - -74.35
-     - schematic
+     - -66.93
+     - -74.37
+     - -70.38
+     - -76.95
+     - extracted
    * - off_current
      - enable.off_current_ua
      - ≤ 10
      - uA
      - 0.0002524
      - 0.001239
-     - 7.253e-05
+     - 7.254e-05
      - 0.0006425
-     - schematic
+     - extracted
    * - gates_off
      - enable.gate_off_mv
      - ≤ 10
      - mV
      - 9.874e-06
      - 2.99e-05
-     - 4.977e-09
+     - 4.973e-09
      - 9.766e-05
-     - schematic
+     - extracted
    * - iref_pin
      - enable.iref_headroom_v
      - ≥ 0
@@ -412,16 +412,16 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 2.99
      - 2.993
      - 3.595
-     - schematic
+     - extracted
    * - enable_settling
      - enable.settle_ns
      - ≤ 1000
      - ns
-     - 472
-     - 540.8
-     - 566.3
+     - 472.1
+     - 540.7
+     - 566.2
      - 405.4
-     - schematic
+     - extracted
    * - balun_loss
      - balun.output_loss_db
      - ≥ 0.8
@@ -430,7 +430,7 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 0.8841
      - 0.8839
      - 0.833
-     - configured
+     - schematic
    * - loop_margin_segmented
      - loop.pm_segmented_deg
      - ≥ 45
@@ -439,7 +439,7 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 68.75
      - 66.56
      - 63.45
-     - schematic
+     - extracted
    * - loop_margin_all_ab
      - loop.pm_all_ab_deg
      - ≥ 45
@@ -448,7 +448,7 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - 83.35
      - 82.43
      - 80.77
-     - schematic
+     - extracted
    * - balance_ab
      - balance.ab_imbalance_pct
      - ≤ 3
@@ -457,25 +457,34 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - balance_c
      - balance.c_imbalance_pct
      - ≤ 20
      - %
-     - 0.2991 to 19.19 (20 samples)
+     - 0.2993 to 19.19 (20 samples)
      -  
      -  
      -  
-     - schematic
+     - extracted
    * - balance_gain
      - balance.gain_db
      - ≥ 20.3
      - dB
-     - 22.24 to 23.25 (20 samples)
+     - 22.33 to 23.35 (20 samples)
      -  
      -  
      -  
-     - schematic
+     - extracted
+   * - model_pae_backoff_typical
+     - model.pae_backoff_segmented_pct
+     - ≥ 9
+     - %
+     - 12.31
+     -  
+     -  
+     -  
+     - model
 
 .. list-table::
    :header-rows: 1
@@ -494,10 +503,135 @@ Written by ``scripts/results_table.py`` from the same runs on commit 055970b. Th
      - ≥ 14
      - dBm
      - 16.75
-     - 14.59
+     - 14.62
      -  
-     - 18.15
-     - layout
+     - 18.16
+     - extracted
+
+The model bench's own figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - model.op1db_dbm
+     - OP1dB, segmented
+     - dBm
+     - 16.84
+     - 14.23
+     - 15.99
+     - 18.2
+   * - model.gain_db
+     - gain at -20 dBm, segmented
+     - dB
+     - 22.75
+     - 17.47
+     - 24.09
+     - 26.57
+   * - model.pae_p1db_segmented_pct
+     - PAE at OP1dB, segmented
+     - %
+     - 24.79
+     - 17.04
+     - 24.74
+     - 29.44
+   * - model.pae_backoff_segmented_pct
+     - PAE 6 dB under OP1dB, segmented
+     - %
+     - 12.31
+     - 7.979
+     - 11.86
+     - 14.73
+   * - model.op1db_all_ab_dbm
+     - OP1dB, all AB
+     - dBm
+     - 13.54
+     - 10.17
+     - 12.69
+     - 15.82
+   * - model.pae_p1db_all_ab_pct
+     - PAE at OP1dB, all AB
+     - %
+     - 16.5
+     - 9.491
+     - 15.74
+     - 22.52
+   * - model.pae_backoff_all_ab_pct
+     - PAE 6 dB under OP1dB, all AB
+     - %
+     - 5.334
+     - 2.864
+     - 5.004
+     - 7.731
+   * - model.benefit_pts
+     - segmented over all-AB PAE, 6 dB under the segmented OP1dB
+     - points
+     - 1.917
+     - 1.339
+     - 2.023
+     - 2.306
+   * - model.aclr_dbc
+     - ACLR, OFDM-like signal 6 dB under OP1dB
+     - dBc
+     - -28.77
+     - -26.23
+     - -27.76
+     - -29.74
+   * - model.pae_ofdm_pct
+     - PAE with that signal
+     - %
+     - 12.95
+     - 8.424
+     - 12.5
+     - 15.48
+   * - model.noise_dbm_hz
+     - output noise density, estimate from .noise
+     - dBm/Hz
+     - -146.9
+     - -150.5
+     - -145.5
+     - -144.5
+   * - model.noise_channel_dbm
+     - output noise in 10 MHz, estimate from .noise
+     - dBm
+     - -76.94
+     - -80.49
+     - -75.54
+     - -74.49
+   * - model.noise_figure_db
+     - noise figure, estimate from .noise
+     - dB
+     - 4.947
+     - 5.314
+     - 4.706
+     - 4.801
+   * - model.poly_share_pct
+     - share of the poly resistors in the output noise
+     - %
+     - 0.171
+     - 0.182
+     - 0.1107
+     - 0.1767
+   * - model.amp_op1db_dbm
+     - OP1dB of the transistor amplifier, same staircase
+     - dBm
+     - 16.64
+     -  
+     -  
+     -  
+   * - model.p1db_error_db
+     - model OP1dB less the transistor amplifier's, magnitude
+     - dB
+     - 0.2053
+     -  
+     -  
+     -  
 
 .. results table: end
 
@@ -595,6 +729,9 @@ sweep, and ``output()`` and ``supply_current()`` take any complex envelope of
 the source EMF. ``make model-corners`` runs the model bench at every corner
 outside CI, and ``make model-record`` writes the back-off sweeps and a
 32-record OFDM run of those tables into the page on the model at every corner.
+That page was last written from the model tables of the sign-off run of the
+tables above, whose long OFDM run reads within 0.1 dB of the bench's ACLR at
+every corner.
 
 Noise floor
 -----------

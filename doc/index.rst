@@ -5,6 +5,7 @@ mahsplitgate
    :maxdepth: 1
 
    datasheet
+   model_corners
    layout
    design_review
    notes/interstage_gain

@@ -167,8 +167,9 @@ def main():
 
     # the datasheet takes the same rows as a list table
     datasheet = ROOT / "doc" / "datasheet.rst"
-    caption = (f"Written by ``scripts/results_table.py`` from the same runs on commit {commit}. "
-               f"The drawn output stage measures {area:.0f} um2.")
+    caption = (f"Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signoff run "
+               f"signoff/mahsplitgate.toml`` and ``signoff run signoff/pa_output.toml`` on commit {commit}, "
+               f"the runs of the README's table. The drawn output stage measures {area:.0f} um2.")
     rst = "\n".join([RST_BEGIN, "", caption, "", rst_table(body), "", rst_table(stage_body), "",
                      "The model bench's own figures:", "", rst_table(model_body), "", RST_END])
     replace_between(datasheet, RST_BEGIN, RST_END, rst)

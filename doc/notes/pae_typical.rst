@@ -59,3 +59,7 @@ keeps 1.65 mA and 3.9 mA. Each step of bias current buys less than half a
 point, and the stack's drain current is close to class A at compression, as
 the slow-corner note explains. The row stays open in ``signoff/pending`` with
 its best figure.
+
+The ring bypass added later for the supply ramp (:doc:`ring_ramp`) raised
+PAE at compression at tt to 24.82 % in the sign-off run on c1e7ec6, still
+under 25 %.

@@ -94,5 +94,7 @@ The bypass raises the large-signal gain a little. On the circuits of 95dc215,
 tt,ss_hot,ss_cold,ff_cold`` printed 22.91, 17.48, 24.3 and 26.76 dB, against
 22.82, 17.45, 24.19 and 26.62 dB in the sign-off runs of 055970b. ``signoff
 sim -j 1 --samples 0 signoff/mahsplitgate.toml modes --corner tt`` printed a
-segmentation benefit of 2.078 points against 2.013. The other benches of the
-main corners were not rerun.
+segmentation benefit of 2.078 points against 2.013. In the whole sign-off
+run on c1e7ec6, which carries the bypass, PAE at compression reads 24.82 % at
+tt and 17.31 % at ss_hot, against 24.46 % and 16.96 % on 055970b, and OP1dB
+at ss_hot 14.23 dBm against 14.11 dBm.

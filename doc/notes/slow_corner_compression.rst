@@ -74,3 +74,8 @@ and the capacitance of s1 and s2 draws current out of phase with the drain.
 A higher drain efficiency needs a change of class or of the stack's node
 capacitance, which is left for a later revision. The row stays in
 ``signoff/pending`` with its best figure.
+
+The ring bypass added later for the supply ramp (:doc:`ring_ramp`) raised
+PAE at compression at ss_hot to 17.31 % and OP1dB to 14.23 dBm in the
+sign-off run on c1e7ec6. The row is still missed and stays pending with that
+figure.
