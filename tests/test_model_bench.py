@@ -7,7 +7,8 @@ import pytest
 
 from mahsplitgate import MeasurementError
 from mahsplitgate.model_bench import MODES, failures, noise_figures, read_amplifier, read_driver, read_raw, read_stage
-from mahsplitgate.staircase import Staircase, available_levels
+from mahsplitgate.power import source_amplitude
+from mahsplitgate.staircase import Staircase
 
 FREQ = 2.5e9
 
@@ -72,6 +73,10 @@ def test_window_longer_than_the_hold_fails():
 def test_bad_levels_fail(levels):
     with pytest.raises(MeasurementError):
         Staircase(levels)
+
+
+def available_levels(pins_dbm):
+    return source_amplitude(np.array(pins_dbm, dtype=float))
 
 
 def test_available_levels():

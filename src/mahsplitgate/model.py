@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .power import dbm, source_amplitude
+from .power import available_power_dbm, dbm, source_amplitude, watts
 from .sweep import Sweep
 
 R_SOURCE = 50.0
@@ -52,12 +52,16 @@ class Table:
     def top_v(self):
         return float(self.input_v[-1])
 
-    def gain(self, amplitude):
-        """Complex gain at a peak input amplitude, interpolated in dB of input level."""
+    def _amplitude(self, amplitude):
         amplitude = np.abs(np.asarray(amplitude, dtype=complex))
         if np.any(amplitude > self.top_v * (1.0 + RELATIVE_TOP)):
             raise MeasurementError(f"{self.name}: input amplitude {amplitude.max():.4g} V is above "
                                    f"the table's top, {self.top_v:.4g} V")
+        return amplitude
+
+    def gain(self, amplitude):
+        """Complex gain at a peak input amplitude, interpolated in dB of input level."""
+        amplitude = self._amplitude(amplitude)
         level = 20.0 * np.log10(np.maximum(amplitude, self.input_v[0]))
         gain_db = np.interp(level, self.level_db, self.gain_db)
         phase = np.interp(level, self.level_db, self.phase_rad)
@@ -69,11 +73,7 @@ class Table:
 
     def supply(self, amplitude):
         """Supply current at a peak input amplitude, the first row's below the table."""
-        amplitude = np.abs(np.asarray(amplitude, dtype=complex))
-        if np.any(amplitude > self.top_v * (1.0 + RELATIVE_TOP)):
-            raise MeasurementError(f"{self.name}: input amplitude {amplitude.max():.4g} V is above "
-                                   f"the table's top, {self.top_v:.4g} V")
-        return np.interp(amplitude, self.input_v, self.supply_a)
+        return np.interp(self._amplitude(amplitude), self.input_v, self.supply_a)
 
     def write(self, path):
         rows = [",".join(COLUMNS)]
@@ -157,21 +157,23 @@ class Cascade:
     def output(self, source):
         return self.nodes(source)[-1]
 
-    def supply_current(self, source):
-        inputs = [np.asarray(source, dtype=complex)] + self.nodes(source)[:-1]
+    def supply_current(self, source, nodes=None):
+        """Supply current for a source envelope, from its nodes where they are known already."""
+        nodes = self.nodes(source) if nodes is None else nodes
+        inputs = [np.asarray(source, dtype=complex)] + nodes[:-1]
         return sum(element.supply(envelope) for element, envelope in zip(self.elements, inputs)) + self.bias_a
 
     def top_dbm(self):
         """Highest input power that every table reaches, from a bisection in source amplitude."""
         low, high = 0.0, self.elements[0].top_v
         if self._inside(high):
-            return _available_dbm(high)
+            return available_power_dbm(high, R_SOURCE)
         for _ in range(60):
             middle = 0.5 * (low + high)
             low, high = (middle, high) if self._inside(middle) else (low, middle)
         if low == 0.0:
             raise MeasurementError("the tables do not overlap")
-        return _available_dbm(low)
+        return available_power_dbm(low, R_SOURCE)
 
     def _inside(self, amplitude):
         envelope = complex(amplitude)
@@ -184,10 +186,10 @@ class Cascade:
     def point(self, pin_dbm):
         """Output power, DC power and PAE for a tone of pin_dbm."""
         source = source_amplitude(pin_dbm, R_SOURCE)
-        load = abs(complex(self.output(source)))
-        pout_w = load**2 / (2.0 * R_LOAD)
-        pdc_w = self.vdd * float(self.supply_current(source))
-        pin_w = 1e-3 * 10.0 ** (pin_dbm / 10.0)
+        nodes = self.nodes(source)
+        pout_w = abs(complex(nodes[-1])) ** 2 / (2.0 * R_LOAD)
+        pdc_w = self.vdd * float(self.supply_current(source, nodes))
+        pin_w = watts(pin_dbm)
         return dbm(pout_w), pdc_w, 100.0 * (pout_w - pin_w) / pdc_w
 
     def sweep(self, step_db=0.1, start_dbm=-20.0, reference_dbm=-20.0):
@@ -200,7 +202,3 @@ class Cascade:
         points = [self.point(pin) for pin in pins]
         pout, _, pae = (np.array(column) for column in zip(*points))
         return Sweep(pins, pout, pae, pin_ref=reference_dbm)
-
-
-def _available_dbm(amplitude):
-    return 10.0 * math.log10(amplitude**2 / (8.0 * R_SOURCE) * 1e3)

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, ofdm, waveform
+from . import MeasurementError, benches, ofdm, waveform
 from .model import Cascade, Table
-from .power import dbm, source_amplitude
-from .staircase import Staircase, available_levels
+from .power import dbm, source_amplitude, watts
+from .staircase import Staircase
 from .sweep import Sweep, mode_benefit
 
 FREQ = 2.5e9
@@ -40,10 +40,8 @@ PRINTED = {}
 
 
 def emit(name, value, digits=4):
-    if not np.isfinite(value):
-        raise MeasurementError(f"{name} is not a finite number")
+    benches.emit(name, value, digits)
     PRINTED[name] = float(value)
-    print(f"{name} = {value:.{digits}g}", flush=True)
 
 
 def write_figures(path):
@@ -53,7 +51,7 @@ def write_figures(path):
 
 
 def differential(table, name):
-    return table[f"v({name}_p)"] - table[f"v({name}_n)"]
+    return benches.differential(table, "", name)
 
 
 def phase_deg(ratio):
@@ -98,6 +96,12 @@ def simulate(folder, deck, outputs):
         raise MeasurementError(f"{deck} wrote no {', '.join(missing)}")
 
 
+def run_staircase(folder, deck, steps, outputs, modes):
+    """Write the steps that the deck includes, then run it."""
+    (folder / "steps.spice").write_text(steps.spice(modes=modes, sizing=0))
+    simulate(folder, deck, outputs)
+
+
 def check_drift(steps, t, vector, label):
     drift = steps.drift_db(t, vector, FREQ, DRIFT_CYCLES)
     worst = int(np.argmax(np.abs(drift)))
@@ -121,9 +125,8 @@ def drive_levels(corner):
 
 
 def driver_tables(folder, levels_dbm):
-    steps = Staircase(available_levels(levels_dbm))
-    (folder / "steps.spice").write_text(steps.spice(modes=len(MODES), sizing=0))
-    simulate(folder, "model_driver.sp", [f"driver_{mode}.txt" for mode in MODES])
+    steps = Staircase(source_amplitude(np.array(levels_dbm, dtype=float)))
+    run_staircase(folder, "model_driver.sp", steps, [f"driver_{mode}.txt" for mode in MODES], len(MODES))
     return read_driver(folder, steps)
 
 
@@ -168,8 +171,7 @@ def stage_levels(folder, driver):
 
 def stage_tables(folder, driver):
     steps = stage_levels(folder, driver)
-    (folder / "steps.spice").write_text(steps.spice(modes=len(MODES), sizing=0))
-    simulate(folder, "model_stage.sp", [f"stage_{mode}.txt" for mode in MODES])
+    run_staircase(folder, "model_stage.sp", steps, [f"stage_{mode}.txt" for mode in MODES], len(MODES))
     return read_stage(folder, steps)
 
 
@@ -205,9 +207,8 @@ def cascades(driver, stage, vdd):
 # whole transistor amplifier, same steps
 
 def amplifier_sweep(folder, vdd, levels_dbm):
-    steps = Staircase(available_levels(levels_dbm))
-    (folder / "steps.spice").write_text(steps.spice(modes=1, sizing=0))
-    simulate(folder, "model_amp.sp", ["amp_segmented.txt"])
+    steps = Staircase(source_amplitude(np.array(levels_dbm, dtype=float)))
+    run_staircase(folder, "model_amp.sp", steps, ["amp_segmented.txt"], 1)
     return read_amplifier(folder, steps, levels_dbm, vdd)
 
 
@@ -220,7 +221,7 @@ def read_amplifier(folder, steps, levels_dbm, vdd):
     current = -steps.means(t, table["i(vsupply)"], FREQ, CYCLES)
     pin = np.array(levels_dbm, dtype=float)
     pout = dbm(load**2 / 100.0)
-    pae = 100.0 * (1e-3 * 10.0 ** (pout / 10.0) - 1e-3 * 10.0 ** (pin / 10.0)) / (vdd * current)
+    pae = 100.0 * (watts(pout) - watts(pin)) / (vdd * current)
     return Sweep(pin, pout, pae)
 
 
@@ -248,12 +249,13 @@ def ofdm_figures(cascade, op1db_dbm, samples=ofdm.SAMPLES, records=1):
     envelopes = [ofdm.envelope(OFDM_SEED + index, PAPR_DB, samples=samples) for index in range(records)]
     record = np.concatenate(envelopes)
     scale = backoff_scale(cascade, record, op1db_dbm - BACKOFF_DB)
-    outputs = [cascade.output(scale * envelope) for envelope in envelopes]
-    leakage = ofdm.leakage(outputs)
     source = scale * record
+    nodes = cascade.nodes(source)
+    outputs = np.split(nodes[-1], len(envelopes))
+    leakage = ofdm.leakage(outputs)
     pin_w = np.mean(np.abs(source) ** 2) / 400.0
-    pout_w = np.mean(np.abs(np.concatenate(outputs)) ** 2) / 100.0
-    pdc_w = cascade.vdd * np.mean(cascade.supply_current(source))
+    pout_w = np.mean(np.abs(nodes[-1]) ** 2) / 100.0
+    pdc_w = cascade.vdd * np.mean(cascade.supply_current(source, nodes))
     return {
         "papr_db": min(ofdm.papr_db(envelope) for envelope in envelopes),
         "pin_dbm": dbm(pin_w),
@@ -388,11 +390,7 @@ def main(argv=None):
         corner = os.environ.get("SIGNOFF_CORNER", "")
         if not corner:
             raise MeasurementError("SIGNOFF_CORNER is not set")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        run(folder.resolve(), Path.cwd(), corner, vdd)
-    except KeyError as error:
-        print(f"error: model: {error.args[0]} is not set", file=sys.stderr, flush=True)
-        return 1
+        run(folder.resolve(), Path.cwd(), corner, benches.supply_volts())
     except MeasurementError as error:
         print(f"error: model: {error}", file=sys.stderr, flush=True)
         return 1

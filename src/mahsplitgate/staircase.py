@@ -1,7 +1,5 @@
 """Stepped drive envelope and the tone at the end of each step"""
 
-import math
-
 import numpy as np
 
 from . import MeasurementError
@@ -85,7 +83,3 @@ class Staircase:
             raise MeasurementError(f"the record ends at {t[-1]:.4g} s, in step {reached + 1} of "
                                    f"{self.levels.size}, before {self.stop_s:.4g} s")
 
-
-def available_levels(pins_dbm, r=50.0):
-    """Open-circuit amplitudes that make each input power available from r."""
-    return [math.sqrt(8.0 * r * 1e-3 * 10.0 ** (pin / 10.0)) for pin in pins_dbm]
