@@ -26,11 +26,11 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # one bench at one corner, e.g. make bench BENCH=sparam CORNER=ss_hot
-bench: setup
+bench: setup extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the power sweep at typical, printing OP1dB and PAE
-sweep: setup
+sweep: setup extract
 	signoff sim $(CONFIG) sweep --corner tt
 
 signoff: setup
@@ -44,7 +44,9 @@ build/gds/pa_output.gds: layout/pa_output.py circuits/pa_output.spice
 
 # extracted netlist of the output stage, checked for floating wells, with
 # its fingers merged so that each device is one PSP instance
-extract: gds setup
+EXTRACTED := build/extracted/pa_output_merged.spice
+extract: $(EXTRACTED)
+$(EXTRACTED): build/gds/pa_output.gds signoff/pa_output.toml scripts/check_wells.py scripts/merge_fingers.py .venv/.done
 	signoff extract -D merged= --out build/signoff/pa_output.extract signoff/pa_output.toml pa_output
 	$(PYTHON) scripts/check_wells.py build/extracted/pa_output.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_output.spice build/extracted/pa_output_merged.spice circuits/pa_output.spice

@@ -1,25 +1,42 @@
 * mahsplitgate lumped baluns
 
-* Each winding is an ideal inductor with a series resistor of wL/10 at
-* 2.5 GHz, so its Q is 10 where it matters. A parallel inductor of twice the
-* winding's value bypasses that resistor at DC, because a real thick-metal
-* winding drops only millivolts of its DC current. Tuning and decoupling
-* capacitors are the kit's MIM.
+* Every winding has Q = 10 at 2.5 GHz taken whole, between its two ends with
+* its centre tap at AC ground. The two halves of a centre-tapped winding are
+* coupled by k_h, so the whole winding is 2L(1 + k_h) and each half carries
+* wL(1 + k_h)/10 in series. Each loss resistor is bypassed at DC by an
+* inductor of twice its half's value, because a real thick-metal winding drops
+* only millivolts of its DC current; the resistors are trimmed for that
+* bypass, so the whole winding still reads Q = 10.
+*
+* Coupling between two whole windings stays at or under 0.8, the most that
+* two windings stacked on the two top metals reach. Tuning and decoupling
+* capacitors are the kit's MIM and sit in the balun cells, not in the
+* windings.
 
-* input balun, 50 ohm single-ended to the driver gates
-.subckt balun_input rfin in_p in_n tap VSS
+* input balun windings, 50 ohm single-ended to the driver gates
+.subckt windings_input rfin in_p in_n tap VSS
+* one-turn primary
 Lpri rfin pri_r 0.6n
-Rpri pri_r VSS 0.94
+Rpri pri_r VSS 0.950
 Lpri_dc pri_r VSS 1.2n
+* centre-tapped secondary
 Lsa in_p sa_r 6.2n
-Rsa sa_r tap 9.74
+Rsa sa_r tap 16.8
 Lsa_dc sa_r tap 12.4n
 Lsb tap sb_r 6.2n
-Rsb sb_r in_n 9.74
+Rsb sb_r in_n 16.8
 Lsb_dc sb_r in_n 12.4n
-Kpa Lpri Lsa 0.75
-Kpb Lpri Lsb 0.75
+
+* The primary turn lies over the outer turn of each secondary half, 0.73 a
+* half, which is 0.79 between the whole windings. The halves of the
+* secondary are interleaved turns of one spiral and share 0.7 of their flux.
+Kpa Lpri Lsa 0.73
+Kpb Lpri Lsb 0.73
 Kss Lsa Lsb 0.7
+.ends windings_input
+
+.subckt balun_input rfin in_p in_n tap VSS
+Xw rfin in_p in_n tap VSS windings_input
 
 * secondary tuning
 XCsec in_p in_n cap_cmim w=6u l=6u
@@ -28,35 +45,38 @@ XCsec in_p in_n cap_cmim w=6u l=6u
 XCtap tap VSS cap_cmim w=82u l=82u
 .ends balun_input
 
-* interstage balun, driver drains to both segment gate pairs
-.subckt balun_interstage drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD VSS
+* interstage balun windings, driver drains to both segment gate pairs
+.subckt windings_interstage drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD
 Lpa drv_p pa_r 2.0n
-Rpa pa_r VDD 3.14
+Rpa pa_r VDD 5.43
 Lpa_dc pa_r VDD 4.0n
 Lpb VDD pb_r 2.0n
-Rpb pb_r drv_n 3.14
+Rpb pb_r drv_n 5.43
 Lpb_dc pb_r drv_n 4.0n
 
 * class-AB secondary
 Laa ab_p aa_r 2.74n
-Raa aa_r tap_ab 4.30
+Raa aa_r tap_ab 7.44
 Laa_dc aa_r tap_ab 5.48n
 Lab tap_ab ab_r 2.74n
-Rab ab_r ab_n 4.30
+Rab ab_r ab_n 7.44
 Lab_dc ab_r ab_n 5.48n
 
 * class-C secondary, smaller for its lower gate capacitance
 Lca c_p ca_r 2.55n
-Rca ca_r tap_c 4.01
+Rca ca_r tap_c 6.92
 Lca_dc ca_r tap_c 5.1n
 Lcb tap_c cb_r 2.55n
-Rcb cb_r c_n 4.01
+Rcb cb_r c_n 6.92
 Lcb_dc cb_r c_n 5.1n
 
-* coupling: halves 0.7, same side 0.7, across 0.5
-* The two secondaries lie on either side of the primary and couple by only
-* 0.3, so the C gates' capacitance, which grows as that segment turns on,
-* does not detune the AB secondary.
+* Each secondary is stacked on the primary with its halves over the
+* primary's halves, 0.7 to the half above and 0.5 to the far one, which is
+* 0.71 between the whole windings. The halves of each winding are
+* interleaved turns and share 0.7. The two secondaries lie on either side of
+* the primary and couple by only 0.3 (0.29 whole), so the C gates'
+* capacitance, which grows as that segment turns on, does not detune the AB
+* secondary.
 Kpp Lpa Lpb 0.7
 Kpaa Lpa Laa 0.7
 Kpbb Lpb Lab 0.7
@@ -72,6 +92,10 @@ Kac1 Laa Lca 0.3
 Kac2 Lab Lcb 0.3
 Kac3 Laa Lcb 0.2
 Kac4 Lab Lca 0.2
+.ends windings_interstage
+
+.subckt balun_interstage drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD VSS
+Xw drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD windings_interstage
 
 * primary and AB tuning; the C secondary is left untuned and comes into
 * tune with the on-state load of the C gates. The primary capacitors return
@@ -88,20 +112,27 @@ XCtc tap_c VSS cap_cmim w=82u l=82u
 XCtv VDD VSS cap_cmim w=82u l=82u
 .ends balun_interstage
 
-* output balun, about 170 ohm differential at the drains to 50 ohm
-.subckt balun_output out_p out_n rfout VDD VSS
+* output balun windings, about 170 ohm differential at the drains to 50 ohm
+.subckt windings_output out_p out_n rfout VDD VSS
 Lpa out_p pa_r 1.76n
-Rpa pa_r VDD 2.76
+Rpa pa_r VDD 4.78
 Lpa_dc pa_r VDD 3.52n
 Lpb VDD pb_r 1.76n
-Rpb pb_r out_n 2.76
+Rpb pb_r out_n 4.78
 Lpb_dc pb_r out_n 3.52n
 Lsec rfout sec_r 1.8n
-Rsec sec_r VSS 2.45
+Rsec sec_r VSS 2.85
 Lsec_dc sec_r VSS 3.6n
+
+* The one-turn secondary lies over both primary halves, 0.7 to each, which
+* is 0.76 between the whole windings; the primary halves share 0.7.
 Kpp Lpa Lpb 0.7
 Ksa Lpa Lsec 0.7
 Ksb Lpb Lsec 0.7
+.ends windings_output
+
+.subckt balun_output out_p out_n rfout VDD VSS
+Xw out_p out_n rfout VDD VSS windings_output
 
 * primary tuning from each drain to VDD, because a capacitor across the
 * drains would see twice the drain swing

@@ -197,9 +197,7 @@ def knee_table(t, drain_peak_ma=50.0):
     current = 1e-3 * drain_peak_ma * np.maximum(np.cos(phase), 0.0)
     return {
         "time": t,
-        # the stack's current leaves out_p into the winding and the capacitor
-        "i(l.xdut.xbout.lpa)": -0.7 * current,
-        "@r.xdut.xbout.xcpri_p.r1[i]": -0.3 * current,
+        "@n.xdut.xout.xmg2_p.nsg13_hv_nmos[ids]": current,
         "v(xdut.s1_p)": 0.9 - 0.5 * np.cos(phase),
         "v(xdut.s2_p)": 2.0 - 1.2 * np.cos(phase),
         "v(xdut.out_p)": 3.3 - 2.0 * np.cos(phase),
@@ -227,10 +225,123 @@ def test_stack_knees_ignore_the_quiet_part_of_the_cycle():
 def test_stack_knees_without_current_fail():
     t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
     table = knee_table(t)
-    table["i(l.xdut.xbout.lpa)"] = np.zeros_like(t)
-    table["@r.xdut.xbout.xcpri_p.r1[i]"] = np.zeros_like(t)
+    table["@n.xdut.xout.xmg2_p.nsg13_hv_nmos[ids]"] = np.zeros_like(t)
     with pytest.raises(MeasurementError):
         benches.stack_knees(table)
+
+# balun windings
+
+def write_balun_table(path, drop=None):
+    x = 2 * math.pi * FREQ * 2e-9
+    names, values = ["frequency"], [FREQ]
+    for prefix, size in (("in", 2), ("is", 3), ("out", 2)):
+        for row in range(1, size + 1):
+            for column in range(1, size + 1):
+                name = f"{prefix}_z{row}{column}"
+                if name == drop:
+                    continue
+                z = complex(x / 10, x) if row == column else complex(0, 0.7 * x)
+                names += [name, name]
+                values += [z.real, z.imag]
+    path.write_text("".join(f" {name:<14}" for name in names) + "\n"
+                    + "".join(f" {value: .7e}" for value in values) + "\n")
+
+
+def test_balun_prints_q_coupling_and_least_loss(tmp_path, capsys):
+    write_balun_table(tmp_path / "balun.txt")
+    benches.balun(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["winding_q_interstage_c"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(printed["coupling_output"]) == pytest.approx(0.7, rel=1e-3)
+    # Q = 10 and k = 0.7 on both windings: 1.237 dB
+    assert float(printed["output_least_loss_db"]) == pytest.approx(1.237, abs=1e-3)
+    assert float(printed["interstage_ab_least_loss_db"]) == pytest.approx(1.237, abs=1e-3)
+
+
+def test_balun_without_a_column_fails(tmp_path):
+    write_balun_table(tmp_path / "balun.txt", drop="is_z23")
+    with pytest.raises(MeasurementError):
+        benches.balun(str(tmp_path))
+
+
+# loss budget
+
+def budget_table(t, segment_ma=30.0, tangent=0.5, side_ohm=85.0, vdd=3.3, lag=0.0):
+    """A stack whose drain current is the segments' current over (1 + j tangent)."""
+    phase = OMEGA * t + lag
+    drain_ma = segment_ma / math.sqrt(1 + tangent**2)
+    delay = math.atan(tangent)
+    segments = 1e-3 * segment_ma * np.cos(phase)
+    drain = 1e-3 * drain_ma * np.cos(phase - delay)
+    table = {"time": t, "i(vsupply)": np.full_like(t, -49e-3),
+             "v(rfout)": 1.5 * np.cos(phase - delay)}
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        into_balun = -(20e-3 + sign * drain)
+        # Lpb runs from the centre tap towards out_n, so its current is the negative
+        winding = 0.7 * into_balun if side == "p" else -0.7 * into_balun
+        table[f"i(l.xdut.xbout.xw.lp{'a' if side == 'p' else 'b'})"] = winding
+        table[f"@r.xdut.xbout.xcpri_{side}.r1[i]"] = 0.3 * into_balun
+        table[f"@n.xdut.xout.xmab_{side}.nsg13_hv_nmos[ids]"] = 5e-3 + sign * segments / 3
+        table[f"@n.xdut.xout.xmc_{side}.nsg13_hv_nmos[ids]"] = 15e-3 + sign * 2 * segments / 3
+        table[f"@n.xdut.xout.xmg1_{side}.nsg13_hv_nmos[ids]"] = 20e-3 + sign * drain
+        table[f"@n.xdut.xout.xmg2_{side}.nsg13_hv_nmos[ids]"] = 20e-3 + sign * drain
+        table[f"@n.xdut.xdrv.xmcs_{side}.nsg13_hv_nmos[ids]"] = np.full_like(t, 4e-3)
+        table[f"v(xdut.out_{side})"] = vdd - sign * side_ohm * drain
+        table[f"v(xdut.s1_{side})"] = np.full_like(t, 0.8)
+        table[f"v(xdut.s2_{side})"] = np.full_like(t, 1.8)
+    return table
+
+
+def test_loss_budget_reads_a_known_stack():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    budget = benches.loss_budget(budget_table(t), 3.3)
+    drain_a = 30e-3 / math.sqrt(1.25)
+    assert budget["inner_current_ratio"] == pytest.approx(1 / math.sqrt(1.25), rel=1e-4)
+    assert budget["c_s2_k_s2_pf"] == pytest.approx(1e12 * 0.5 / (OMEGA * 85.0), rel=1e-3)
+    assert budget["load_ohm"] == pytest.approx(170.0, rel=1e-4)
+    assert budget["load_angle_deg"] == pytest.approx(0.0, abs=0.01)
+    assert budget["balun_in_mw"] == pytest.approx(1e3 * 85.0 * drain_a**2, rel=1e-4)
+    assert budget["drain_rf_mw"] == pytest.approx(budget["balun_in_mw"], rel=1e-4)
+    assert budget["pdc_stage_mw"] == pytest.approx(3.3 * 40.0, rel=1e-4)
+    assert budget["pdc_driver_mw"] == pytest.approx(3.3 * 8.0, rel=1e-4)
+    assert budget["pdc_bias_mw"] == pytest.approx(3.3 * 1.0, rel=1e-3)
+    assert budget["driver_share_pct"] == pytest.approx(800.0 / 49.0, rel=1e-4)
+    assert budget["stage_efficiency_pct"] == pytest.approx(
+        100 * 85.0 * drain_a**2 / (3.3 * 40e-3), rel=1e-4)
+    assert budget["load_mw"] == pytest.approx(1e3 * 1.5**2 / 100, rel=1e-4)
+    assert budget["dissipation_cs_mw"] == pytest.approx(1e3 * 20e-3 * 0.8, rel=1e-4)
+    assert budget["dissipation_cg1_mw"] == pytest.approx(1e3 * 20e-3 * 1.0, rel=1e-4)
+
+
+def test_loss_budget_sees_a_reactive_load():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    table = budget_table(t)
+    drain = table["@n.xdut.xout.xmg2_p.nsg13_hv_nmos[ids]"] - 20e-3
+    # the drain voltage leads the current by a quarter cycle: an inductive load
+    quarter = np.cos(OMEGA * t - math.atan(0.5) + math.pi / 2) * np.abs(drain).max()
+    table["v(xdut.out_p)"] = 3.3 - 85.0 * quarter
+    table["v(xdut.out_n)"] = 3.3 + 85.0 * quarter
+    assert benches.loss_budget(table, 3.3)["load_angle_deg"] == pytest.approx(90.0, abs=0.1)
+
+
+def test_loss_budget_without_drain_current_fails():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    table = budget_table(t)
+    for side in ("p", "n"):
+        table[f"@n.xdut.xout.xmg2_{side}.nsg13_hv_nmos[ids]"] = np.full_like(t, 20e-3)
+    with pytest.raises(MeasurementError):
+        benches.loss_budget(table, 3.3)
+
+
+def test_loss_budget_interpolates_between_points():
+    t = np.linspace(0, 20 / FREQ, 20 * 400 + 1)
+    tables = {-6.0: budget_table(t, segment_ma=20.0), -5.0: budget_table(t, segment_ma=30.0)}
+    low, high = (benches.loss_budget(tables[pin], 3.3)["balun_in_mw"] for pin in (-6.0, -5.0))
+    middle = benches.budget_at(tables, -5.25, 3.3)["balun_in_mw"]
+    assert middle == pytest.approx(low + 0.75 * (high - low), rel=1e-6)
+    with pytest.raises(MeasurementError):
+        benches.budget_at(tables, -4.0, 3.3)
+
 
 # segment balance
 

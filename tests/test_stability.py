@@ -168,3 +168,55 @@ def test_from_wrdata_on_live_ngspice_run(cases, tmp_path):
     )
     assert run.returncode == 0, run.stdout + run.stderr
     check_unilateral(from_wrdata(tmp_path / "sp_unilateral.txt"))
+
+
+# passive two-ports
+
+OMEGA_BALUN = 2 * math.pi * 2.5e9
+
+
+def coupled_windings(q1, q2, k, l1=2e-9, l2=3e-9):
+    """Z matrix of two coupled windings with series loss."""
+    x1, x2 = OMEGA_BALUN * l1, OMEGA_BALUN * l2
+    mutual = 1j * k * math.sqrt(x1 * x2)
+    return complex(x1 / q1, x1), mutual, mutual, complex(x2 / q2, x2)
+
+
+def least_loss_formula(q1, q2, k):
+    figure = k * k * q1 * q2
+    return -10 * math.log10(figure / (1 + math.sqrt(1 + figure)) ** 2)
+
+
+@pytest.mark.parametrize("k, expected", [(1.0, 0.8671), (0.7, 1.2367)])
+def test_least_loss_of_q10_windings(k, expected):
+    from mahsplitgate.stability import least_loss_db
+    assert least_loss_db(*coupled_windings(10, 10, k)) == pytest.approx(expected, abs=2e-4)
+
+
+def test_least_loss_is_the_same_from_either_port():
+    from mahsplitgate.stability import least_loss_db
+    z11, z12, z21, z22 = coupled_windings(8, 14, 0.75)
+    forward = least_loss_db(z11, z12, z21, z22)
+    assert forward == pytest.approx(least_loss_formula(8, 14, 0.75), rel=1e-6)
+    assert least_loss_db(z22, z21, z12, z11) == pytest.approx(forward, rel=1e-9)
+
+
+def test_least_loss_refuses_an_active_network():
+    from mahsplitgate.stability import least_loss_db
+    z11, z12, z21, z22 = coupled_windings(10, 10, 0.7)
+    with pytest.raises(MeasurementError):
+        least_loss_db(complex(-1.0, z11.imag), z12, z21, z22)
+    with pytest.raises(MeasurementError):
+        least_loss_db(z11, 0, 0, z22)
+    with pytest.raises(MeasurementError):
+        least_loss_db(z11, z12, complex(math.nan, 0), z22)
+
+
+def test_winding_q_and_coupling():
+    from mahsplitgate.stability import coupling, winding_q
+    z11, z12, _, z22 = coupled_windings(10, 20, 0.6)
+    assert winding_q(z11) == pytest.approx(10.0, rel=1e-9)
+    assert winding_q(z22) == pytest.approx(20.0, rel=1e-9)
+    assert coupling(z11, z12, z22) == pytest.approx(0.6, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        winding_q(complex(0.0, 5.0))

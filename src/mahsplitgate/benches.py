@@ -100,6 +100,47 @@ def sparam(folder):
     emit("mu_min_all_ab", stability.mu_min(all_ab, 0.1e9, 10e9))
 
 
+# balun windings
+
+WINDINGS = (
+    ("input", ("primary", "secondary")),
+    ("interstage", ("primary", "ab", "c")),
+    ("output", ("primary", "secondary")),
+)
+BALUN_PREFIX = {"input": "in", "interstage": "is", "output": "out"}
+
+
+def balun_matrix(table, balun, size):
+    prefix = BALUN_PREFIX[balun]
+    matrix = np.zeros((size, size), dtype=complex)
+    for row in range(size):
+        for column in range(size):
+            values = table[f"{prefix}_z{row + 1}{column + 1}"]
+            if not np.iscomplexobj(values) or values.size != 1:
+                raise MeasurementError(f"{prefix}_z{row + 1}{column + 1} is not one complex AC point")
+            matrix[row, column] = values[0]
+    return matrix
+
+
+def balun(folder):
+    names = [f"{BALUN_PREFIX[balun]}_z{row}{column}" for balun, windings in WINDINGS
+             for row in range(1, len(windings) + 1) for column in range(1, len(windings) + 1)]
+    table = waveform.read_table(os.path.join(folder, "balun.txt"), required=names)
+    for balun, windings in WINDINGS:
+        z = balun_matrix(table, balun, len(windings))
+
+        # each winding whole, the others open
+        for index, winding in enumerate(windings):
+            emit(f"winding_q_{balun}_{winding}", stability.winding_q(z[index, index]))
+
+        # primary to each secondary, any third winding open
+        for index, winding in enumerate(windings[1:], 1):
+            label = balun if len(windings) == 2 else f"{balun}_{winding}"
+            emit(f"coupling_{label}", stability.coupling(z[0, 0], z[0, index], z[index, index]))
+            emit(f"{label}_least_loss_db",
+                 stability.least_loss_db(z[0, 0], z[0, index], z[index, 0], z[index, index]))
+
+
 # power sweep
 
 POINT_NAME = re.compile(r"_(-?\d+(?:\.\d+)?)\.txt$")
@@ -117,10 +158,10 @@ def sweep_files(folder, stem):
     return sorted(points)
 
 
-def read_sweep(folder, stem, vdd):
+def read_sweep(folder, stem, vdd, required=()):
     pins, pouts, paes, tables = [], [], [], {}
     for pin_dbm, path in sweep_files(folder, stem):
-        table = waveform.read_table(path, required=("v(rfout)", "i(vsupply)"), verbose=False)
+        table = waveform.read_table(path, required=("v(rfout)", "i(vsupply)", *required), verbose=False)
         result = tone_point(table, pin_dbm, vdd)
         print(f"{stem}: pin {pin_dbm:6.1f} dBm  pout {result.pout_dbm:6.2f} dBm  "
               f"gain {result.gain_db:6.2f} dB  PAE {result.pae_pct:5.1f} %", flush=True)
@@ -138,7 +179,7 @@ def nearest_table(tables, pin_dbm):
 
 def sweep_bench(folder):
     vdd = supply_volts()
-    curve, tables = read_sweep(folder, "sweep", vdd)
+    curve, tables = read_sweep(folder, "sweep", vdd, required=BUDGET_VECTORS)
     emit("op1db_dbm", curve.op1db())
     emit("pae_p1db_pct", curve.pae_p1db())
     emit("pae_backoff_pct", curve.pae_backoff())
@@ -158,16 +199,36 @@ def sweep_bench(folder):
     for device, vds in stack_knees(table).items():
         emit(f"knee_{device}_v", vds)
 
+    # loss budget at the compression point
+    print(f"loss budget at {curve.ip1db():.2f} dBm input", flush=True)
+    for name, value in budget_at(tables, curve.ip1db(), vdd).items():
+        emit(name, value)
+
+
+STAGE_DEVICE = "@n.xdut.xout.xm{device}_{side}.nsg13_hv_nmos[ids]"
+DRIVER_DEVICE = "@n.xdut.xdrv.xmcs_{side}.nsg13_hv_nmos[ids]"
+BALUN_WINDING = {"p": "i(l.xdut.xbout.xw.lpa)", "n": "i(l.xdut.xbout.xw.lpb)"}
+BALUN_CAPACITOR = "@r.xdut.xbout.xcpri_{side}.r1[i]"
+SIDES = ("p", "n")
+BUDGET_VECTORS = (
+    *(STAGE_DEVICE.format(device=device, side=side) for device in ("ab", "c", "g1", "g2") for side in SIDES),
+    *(DRIVER_DEVICE.format(side=side) for side in SIDES),
+    *BALUN_WINDING.values(),
+    *(BALUN_CAPACITOR.format(side=side) for side in SIDES),
+    *(f"v(xdut.{node}_{side})" for node in ("out", "s1", "s2", "ab", "c") for side in SIDES),
+)
+
+
+def channel(table, device, side):
+    """Channel current of a stacked device, drain to source."""
+    return table[STAGE_DEVICE.format(device=device, side=side)]
+
 
 def stack_knees(table, share=0.5):
-    """Least Vds of each stacked device while the stack carries over `share` of its peak current.
-
-    The stack's drain current is what leaves out_p into the output balun, its
-    winding and its tuning capacitor, so it needs no probe inside the stage.
-    """
+    """Least Vds of each stacked device while the stack carries over `share` of its peak current."""
     t = table["time"]
     chosen = t >= t[-1] - WINDOW_CYCLES / FREQ
-    current = -(table["i(l.xdut.xbout.lpa)"] + table["@r.xdut.xbout.xcpri_p.r1[i]"])[chosen]
+    current = channel(table, "g2", "p")[chosen]
     peak = current.max()
     if not peak > 0:
         raise MeasurementError("the stack carries no drain current in the last window")
@@ -176,6 +237,106 @@ def stack_knees(table, share=0.5):
     s2 = table["v(xdut.s2_p)"][chosen][conducting]
     drain = table["v(xdut.out_p)"][chosen][conducting]
     return {"cs": float(s1.min()), "cg1": float((s2 - s1).min()), "cg2": float((drain - s2).min())}
+
+
+def into_output_balun(table, side):
+    """Current from a drain into the output balun, through its winding and tuning capacitor."""
+    winding = table[BALUN_WINDING[side]]
+    # Lpb runs from the centre tap towards out_n, so its current enters the stage there.
+    if side == "n":
+        winding = -winding
+    return winding + table[BALUN_CAPACITOR.format(side=side)]
+
+
+def loss_budget(table, vdd):
+    """Where the DC power of one tone point goes, in W, A, ohm and F.
+
+    Fundamentals are taken from differential halves, so even-order content
+    and a common-mode drift stay out of them.
+    """
+    t = table["time"]
+
+    def average(x):
+        return waveform.mean(t, x, FREQ, WINDOW_CYCLES)
+
+    def half(p, n):
+        return 0.5 * phasor(table, p - n)
+
+    # DC power by block
+    total = vdd * average(-table["i(vsupply)"])
+    into = {side: into_output_balun(table, side) for side in SIDES}
+    stage = -vdd * (average(into["p"]) + average(into["n"]))
+    driver = vdd * sum(average(table[DRIVER_DEVICE.format(side=side)]) for side in SIDES)
+    if not (total > 0 and stage > 0 and driver > 0):
+        raise MeasurementError(f"DC power must be positive: total {total:.4g}, stage {stage:.4g}, "
+                               f"driver {driver:.4g} W")
+
+    # RF power along the output path
+    drain = {side: table[f"v(xdut.out_{side})"] for side in SIDES}
+    balun_in = sum(0.5 * (phasor(table, drain[side]) * np.conj(phasor(table, into[side]))).real
+                   for side in SIDES)
+    load = abs(phasor(table, table["v(rfout)"])) ** 2 / (2.0 * 50.0)
+    if not (balun_in > 0 and load > 0):
+        raise MeasurementError(f"RF power must flow to the load: {balun_in:.4g} W into the balun, "
+                               f"{load:.4g} W in the load")
+
+    # fundamental currents at the CS segments and the stack's drain
+    segments = {side: channel(table, "ab", side) + channel(table, "c", side) for side in SIDES}
+    segment_current = half(segments["p"], segments["n"])
+    drain_current = half(channel(table, "g2", "p"), channel(table, "g2", "n"))
+    drain_voltage = half(drain["p"], drain["n"])
+    if abs(segment_current) == 0 or abs(drain_current) == 0:
+        raise MeasurementError("no fundamental current in the stack")
+
+    # load at the intrinsic drains, differential
+    load_impedance = -2.0 * drain_voltage / drain_current
+    lost = abs(segment_current - drain_current) / (2.0 * np.pi * FREQ * abs(drain_voltage))
+
+    # mean dissipation of each stacked device, one side
+    nodes = {side: (table[f"v(xdut.s1_{side})"], table[f"v(xdut.s2_{side})"], drain[side]) for side in SIDES}
+    dissipation = {"cs": 0.0, "cg1": 0.0, "cg2": 0.0}
+    for side in SIDES:
+        s1, s2, out = nodes[side]
+        dissipation["cs"] += 0.5 * average(segments[side] * s1)
+        dissipation["cg1"] += 0.5 * average(channel(table, "g1", side) * (s2 - s1))
+        dissipation["cg2"] += 0.5 * average(channel(table, "g2", side) * (out - s2))
+
+    return {
+        "load_mw": 1e3 * load,
+        "output_balun_loss_db": 10.0 * np.log10(balun_in / load),
+        "balun_in_mw": 1e3 * balun_in,
+        "drain_rf_mw": -1e3 * (drain_voltage * np.conj(drain_current)).real,
+        "pdc_total_mw": 1e3 * total,
+        "pdc_stage_mw": 1e3 * stage,
+        "pdc_driver_mw": 1e3 * driver,
+        "pdc_bias_mw": 1e3 * (total - stage - driver),
+        "stage_efficiency_pct": 100.0 * balun_in / stage,
+        "driver_share_pct": 100.0 * driver / total,
+        "segment_current_ma": 1e3 * abs(segment_current),
+        "drain_current_ma": 1e3 * abs(drain_current),
+        "inner_current_ratio": abs(drain_current) / abs(segment_current),
+        "c_s2_k_s2_pf": 1e12 * lost,
+        "load_ohm": abs(load_impedance),
+        "load_angle_deg": float(np.degrees(np.angle(load_impedance))),
+        "dissipation_cs_mw": 1e3 * dissipation["cs"],
+        "dissipation_cg1_mw": 1e3 * dissipation["cg1"],
+        "dissipation_cg2_mw": 1e3 * dissipation["cg2"],
+    }
+
+
+def budget_at(tables, pin_dbm, vdd):
+    """Loss budget interpolated in input power between the two points around pin_dbm."""
+    pins = sorted(tables)
+    if not pins[0] <= pin_dbm <= pins[-1]:
+        raise MeasurementError(f"{pin_dbm:.2f} dBm is outside the sweep ({pins[0]:g} to {pins[-1]:g} dBm)")
+    upper = next(index for index, pin in enumerate(pins) if pin >= pin_dbm)
+    lower = max(upper - 1, 0)
+    low = loss_budget(tables[pins[lower]], vdd)
+    if upper == lower:
+        return low
+    high = loss_budget(tables[pins[upper]], vdd)
+    fraction = (pin_dbm - pins[lower]) / (pins[upper] - pins[lower])
+    return {name: low[name] + fraction * (high[name] - low[name]) for name in low}
 
 
 # output stage alone
@@ -468,6 +629,7 @@ BENCHES = {
     "loop": loop_bench,
     "balance": balance,
     "package": package,
+    "balun": balun,
 }
 
 

@@ -109,3 +109,43 @@ def s11_max_db(network, f1, f2):
     inside = (network.f > f1) & (network.f < f2)
     edges = np.interp([f1, f2], network.f, s11)
     return float(max(edges.max(), s11[inside].max(initial=-np.inf)))
+
+
+# passive networks
+
+def winding_q(z):
+    """Q of a winding from its impedance between its ends."""
+    z = complex(z)
+    if not (np.isfinite(z.real) and np.isfinite(z.imag)):
+        raise MeasurementError(f"winding impedance {z} is not finite")
+    if not z.real > 0:
+        raise MeasurementError(f"winding impedance {z:.4g} has no loss, so its Q is undefined")
+    return z.imag / z.real
+
+
+def least_loss_db(z11, z12, z21, z22):
+    """Loss of a passive two-port at its maximum available gain, from its Z matrix.
+
+    Both ports are conjugately matched, so no lossless tuning at the ports can
+    do better.
+    """
+    z = np.array([z11, z12, z21, z22], dtype=complex)
+    if not np.all(np.isfinite(z)):
+        raise MeasurementError("Z matrix contains NaN or infinite values")
+    transfer = z[1] * z[2]
+    if abs(transfer) == 0:
+        raise MeasurementError("the two ports are not coupled")
+    rollet = (2.0 * z[0].real * z[3].real - transfer.real) / abs(transfer)
+    if rollet < 1.0 - 1e-9 or z[0].real < 0 or z[3].real < 0:
+        raise MeasurementError(f"Rollet factor {rollet:.6f} under 1, so the network is not passive")
+    rollet = max(rollet, 1.0)
+    gain = abs(z[2] / z[1]) * (rollet - np.sqrt(rollet * rollet - 1.0))
+    return float(-10.0 * np.log10(gain))
+
+
+def coupling(z11, z12, z22):
+    """Coupling factor of two windings from the reactive parts of their Z matrix."""
+    product = complex(z11).imag * complex(z22).imag
+    if not product > 0:
+        raise MeasurementError("winding reactances must both be inductive")
+    return abs(complex(z12).imag) / np.sqrt(product)
