@@ -9,7 +9,9 @@ import pytest
 import skrf
 
 from mahsplitgate import MeasurementError
-from mahsplitgate.stability import from_wrdata, load, mu, mu_min, s11_max_db, s21_db
+from mahsplitgate.stability import (
+    from_wrdata, least_mu_frequency, load, mu, mu_min, s11_max_db, s21_db
+)
 
 Z0 = 50.0
 FREQUENCIES = np.linspace(0.05e9, 12e9, 60)
@@ -82,6 +84,24 @@ def test_mu_min_takes_the_least_point_in_band():
     assert mu_min(data, 0.1e9, 7e9) == pytest.approx(4.0)
     assert mu_min(data, 0.1e9, 10e9) == pytest.approx(mu(data)[-1])
     assert mu_min(data) < 1
+
+
+@pytest.mark.parametrize("inside, outside", [(0.5, 0.9), (0.9, 0.5)], ids=["least-outside-band", "least-inside-band"])
+def test_least_mu_frequency_in_a_sub_band(inside, outside):
+    # One reflection peak at 3 GHz, inside 0.5 to 6 GHz, and one at 8 GHz outside it.
+    s11 = np.zeros(FREQUENCIES.size)
+    at_3 = np.argmin(np.abs(FREQUENCIES - 3e9))
+    at_8 = np.argmin(np.abs(FREQUENCIES - 8e9))
+    s11[at_3], s11[at_8] = inside, outside
+    data = network(s11, 0.5, 0.5, 0.0)
+    band_mu = mu_by_hand(inside, 0.5, 0.5, 0.0)
+    print(f"S11 {inside} at 3 GHz, {outside} at 8 GHz: band mu {band_mu:.4f}")
+    assert mu_min(data, 0.5e9, 6e9) == pytest.approx(band_mu, rel=1e-12)
+    assert least_mu_frequency(data, 0.5e9, 6e9) == FREQUENCIES[at_3]
+    whole = FREQUENCIES[at_3] if inside > outside else FREQUENCIES[at_8]
+    assert least_mu_frequency(data, 0.1e9, 10e9) == whole
+    with pytest.raises(MeasurementError, match="not covered"):
+        least_mu_frequency(data, 0.01e9, 6e9)
 
 
 def test_band_not_covered_raises():

@@ -168,3 +168,71 @@ def test_missing_node_raises(cases):
     del table["v(xdut.xcell.mid)"]
     with pytest.raises(MeasurementError, match=r"v\(xdut\.xcell\.mid\)"):
         worst_pair(flatten(cases / "scan_top.sp"), table)
+
+
+# scan pairs that carry signal
+
+def static_and_swinging(t):
+    """xrail sits at a steady 3.3 V with 50 mV of ripple, xsignal swings 2.4 V peak."""
+    swing = np.sin(2 * math.pi * FREQ * t)
+    table = {"time": t, "v(vdd)": 3.3 + 0.025 * swing, "v(out)": 2.4 * swing}
+    devices = [
+        Device("xrail", "cap_cmim", {"plus": "vdd", "minus": "0"}),
+        Device("xsignal", "sg13_hv_nmos", {"d": "0", "g": "0", "s": "out", "b": "0"}),
+    ]
+    return table, devices
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["static-first", "swinging-first"])
+def test_swinging_pair_wins_the_signal_figure(order):
+    t = np.linspace(0.0, 4 / FREQ, 801)
+    table, devices = static_and_swinging(t)
+    devices = devices[::order]
+    vmax, name, pair = worst_pair(devices, table)
+    print(f"all pairs: {name} {pair} {vmax:.4f} V")
+    assert (name, pair) == ("xrail", ("plus", "minus"))
+    assert vmax == pytest.approx(3.325, abs=1e-3)
+    vmax, name, pair = worst_pair(devices, table, min_swing=0.1)
+    print(f"moving pairs: {name} {pair} {vmax:.4f} V")
+    assert (name, pair) == ("xsignal", ("d", "s"))
+    assert vmax == pytest.approx(2.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_equal_moving_peaks_go_to_the_lower_name(order):
+    t = np.linspace(0.0, 4 / FREQ, 801)
+    swing = np.sin(2 * math.pi * FREQ * t)
+    table = {"time": t, "v(a)": 2.0 * swing, "v(b)": -2.0 * swing, "v(vdd)": np.full_like(t, 3.3)}
+    devices = [
+        Device("xa", "cap_cmim", {"plus": "a", "minus": "0"}),
+        Device("xb", "cap_cmim", {"plus": "b", "minus": "0"}),
+        Device("xdecap", "cap_cmim", {"plus": "vdd", "minus": "0"}),
+    ][::order]
+    vmax, name, pair = worst_pair(devices, table, min_swing=0.1)
+    assert (name, pair) == ("xa", ("plus", "minus"))
+    assert vmax == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("swing, expected", [(0.099, "xstatic"), (0.101, "xmoving")])
+def test_swing_threshold_is_exclusive(swing, expected):
+    # The moving pair has the larger peak, so it wins only once it is counted.
+    t = np.linspace(0.0, 1 / FREQ, 201)
+    wave = np.sin(2 * math.pi * FREQ * t)
+    table = {"time": t, "v(a)": 3.0 + 0.5 * swing * wave, "v(b)": 2.0 + 0.1 * wave}
+    devices = [
+        Device("xmoving", "cap_cmim", {"plus": "a", "minus": "0"}),
+        Device("xstatic", "cap_cmim", {"plus": "b", "minus": "0"}),
+    ]
+    for candidates in (devices, devices[::-1]):
+        vmax, name, _ = worst_pair(candidates, table, min_swing=0.1)
+        print(f"swing {swing * 1e3:.0f} mV: {name} {vmax:.4f} V")
+        assert name == expected
+
+
+def test_no_moving_pair_raises():
+    t = np.linspace(0.0, 1 / FREQ, 201)
+    table = {"time": t, "v(vdd)": 3.3 + 0.02 * np.sin(2 * math.pi * FREQ * t)}
+    devices = [Device("xdecap", "cap_cmim", {"plus": "vdd", "minus": "0"})]
+    assert worst_pair(devices, table)[1] == "xdecap"
+    with pytest.raises(MeasurementError, match="no terminal pair moves"):
+        worst_pair(devices, table, min_swing=0.1)

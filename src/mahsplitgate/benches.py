@@ -89,10 +89,11 @@ def sparam(folder):
     emit("s21_db", stability.s21_db(network, FREQ))
     emit("mu_min", stability.mu_min(network, 0.1e9, 10e9))
     emit("s11_max_db", stability.s11_max_db(network, 2.4e9, 2.6e9))
-    mu = stability.mu(network)
-    band = (network.f >= 0.1e9) & (network.f <= 10e9)
-    worst = network.f[band][np.argmin(mu[band])]
+    worst = stability.least_mu_frequency(network, 0.1e9, 10e9)
     print(f"least mu at {worst / 1e9:.3f} GHz", flush=True)
+    emit("mu_min_band", stability.mu_min(network, 0.5e9, 6e9))
+    worst = stability.least_mu_frequency(network, 0.5e9, 6e9)
+    print(f"least mu from 0.5 to 6 GHz at {worst / 1e9:.3f} GHz", flush=True)
 
     # the other mode
     all_ab = stability.from_wrdata(os.path.join(folder, "sparam_all_ab.txt"))
@@ -217,6 +218,9 @@ def modes(folder):
 
 KIT_DEVICES = tuple(stress.KIT_TERMINALS)
 
+# Pairs across the supply (decoupling, rail-tied devices) move by less than this.
+SIGNAL_SWING = 0.1
+
 
 def stress_bench(folder):
     raw = waveform.read_table(os.path.join(folder, "stress.txt"), verbose=False)
@@ -232,6 +236,12 @@ def stress_bench(folder):
           f"({', '.join(sorted(scanned))}) over {raw['time'][-1] - raw['time'][0]:.3g} s", flush=True)
     print(f"worst device {name}, terminals {pair[0]}-{pair[1]}", flush=True)
     emit("vmax_v", vmax)
+
+    # worst pair that carries signal
+    vmax_signal, name, pair = stress.worst_pair(devices, table, kinds=KIT_DEVICES,
+                                                min_swing=SIGNAL_SWING)
+    print(f"worst signal device {name}, terminals {pair[0]}-{pair[1]}", flush=True)
+    emit("vmax_signal_v", vmax_signal)
 
 
 # quiescent current and leftover RF

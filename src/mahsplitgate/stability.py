@@ -79,8 +79,7 @@ def mu(network):
         return np.where(denominator > 0, numerator / denominator, np.inf)
 
 
-def mu_min(network, fmin=0.1e9, fmax=10e9):
-    """Least mu over the data points inside fmin to fmax."""
+def _band_mu(network, fmin, fmax):
     _covers(network, fmin, fmax)
     inside = (network.f >= fmin * (1 - EDGE_TOLERANCE)) & (network.f <= fmax * (1 + EDGE_TOLERANCE))
     if not inside.any():
@@ -88,7 +87,18 @@ def mu_min(network, fmin=0.1e9, fmax=10e9):
     values = mu(network)[inside]
     if np.any(np.isnan(values)):
         raise MeasurementError("mu is undefined at some frequency")
-    return float(values.min())
+    return network.f[inside], values
+
+
+def mu_min(network, fmin=0.1e9, fmax=10e9):
+    """Least mu over the data points inside fmin to fmax."""
+    return float(_band_mu(network, fmin, fmax)[1].min())
+
+
+def least_mu_frequency(network, fmin=0.1e9, fmax=10e9):
+    """Frequency of the least mu inside fmin to fmax, the lowest one on a tie."""
+    frequencies, values = _band_mu(network, fmin, fmax)
+    return float(frequencies[np.argmin(values)])
 
 
 def _db(values):

@@ -251,12 +251,14 @@ def save_line(source, kinds=None, width=100):
     return "\n".join(lines)
 
 
-def worst_pair(devices, table, kinds=None):
+def worst_pair(devices, table, kinds=None, min_swing=None):
     """Largest |v(a) - v(b)| over time, across every terminal pair of every device.
 
     Returns (vmax, device name, (terminal a, terminal b)). Equal peaks go to
     the lower device name and, within a device, to the first pair in terminal
-    order, so the answer does not depend on the device order.
+    order, so the answer does not depend on the device order. With min_swing,
+    only pairs whose voltage moves by more than min_swing (maximum minus
+    minimum) are scanned, which leaves out devices that sit across the supply.
     """
     selected = _select(devices, kinds)
     if not selected:
@@ -292,7 +294,12 @@ def worst_pair(devices, table, kinds=None):
     best = None
     for device in selected:
         for (term_a, node_a), (term_b, node_b) in combinations(device.nodes.items(), 2):
-            peak = float(np.max(np.abs(voltages[node_a] - voltages[node_b])))
+            difference = voltages[node_a] - voltages[node_b]
+            if min_swing is not None and np.ptp(difference) <= min_swing:
+                continue
+            peak = float(np.max(np.abs(difference)))
             if best is None or peak > best[0] or (peak == best[0] and device.name < best[1]):
                 best = (peak, device.name, (term_a, term_b))
+    if best is None:
+        raise MeasurementError(f"no terminal pair moves by more than {min_swing:.6g} V")
     return best
