@@ -104,10 +104,12 @@ Second reading
        windings near zero, so the output balun reads about 0.65 dB of loss
        where real windings give 0.9 dB or more.
      - medium
-     - Each winding carries a series resistor of wL/10 at 2.5 GHz, bypassed
-       at DC by an inductor of twice its value.
-     - ``balun`` row ``balun_loss`` holds the output balun at 0.8 dB of loss
-       or more.
+     - Each whole winding carries the series resistance of Q = 10 at
+       2.5 GHz, split over its halves, bypassed at DC by an inductor of twice
+       each half's value.
+     - ``balun`` rows ``winding_q_*`` hold every winding's Q at 9.5 to 10.5,
+       and ``balun_least_loss`` holds the output balun's loss at its maximum
+       available gain at 0.87 dB or more.
 
 Changes since the review
 ------------------------
