@@ -25,10 +25,8 @@ Xbout out_p out_n RFOUT VDD VSS balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
 
 * place the wells of the output stack
-XIso1_p s1_p ring VSS isolbox l=17.68u w=55.4u
-XIso1_n s1_n ring VSS isolbox l=17.68u w=55.4u
-XIso2_p s2_p ring VSS isolbox l=17.68u w=55.4u
-XIso2_n s2_n ring VSS isolbox l=17.68u w=55.4u
+XIso2_p s2_p ring VSS isolbox l=17.68u w=38.8u
+XIso2_n s2_n ring VSS isolbox l=17.68u w=38.8u
 
 * load the nets between blocks
 Cw_in_p in_p VSS 20f

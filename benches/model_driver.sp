@@ -29,10 +29,8 @@ Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c vdd_driver 0 balun_interstage
 
 * output stage as the load, at its bias, drains held at the supply
 Xout ab_p ab_n c_p c_n vdd_stage vdd_stage s1_p s1_n s2_p s2_n gb1 gb2 ring vdd_stage 0 pa_output
-XIso1_p s1_p ring 0 isolbox l=17.68u w=55.4u
-XIso1_n s1_n ring 0 isolbox l=17.68u w=55.4u
-XIso2_p s2_p ring 0 isolbox l=17.68u w=55.4u
-XIso2_n s2_n ring 0 isolbox l=17.68u w=55.4u
+XIso2_p s2_p ring 0 isolbox l=17.68u w=38.8u
+XIso2_n s2_n ring 0 isolbox l=17.68u w=38.8u
 
 * bias and power-down
 Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 pa_bias

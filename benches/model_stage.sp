@@ -31,10 +31,8 @@ Rsource_n source_n drv_n 50
 * output stage between the interstage and the output balun
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c vdd_interstage 0 balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring vdd_stage 0 pa_output
-XIso1_p s1_p ring 0 isolbox l=17.68u w=55.4u
-XIso1_n s1_n ring 0 isolbox l=17.68u w=55.4u
-XIso2_p s2_p ring 0 isolbox l=17.68u w=55.4u
-XIso2_n s2_n ring 0 isolbox l=17.68u w=55.4u
+XIso2_p s2_p ring 0 isolbox l=17.68u w=38.8u
+XIso2_n s2_n ring 0 isolbox l=17.68u w=38.8u
 Xbout out_p out_n RFOUT vdd_stage 0 balun_output
 Rload RFOUT 0 50
 

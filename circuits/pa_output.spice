@@ -1,7 +1,7 @@
 * pa_output segmented stacked stage
 
-* The isolboxes of the stacked wells sit one level up, on s1, s2 and ring,
-* because the drawn cell is compared and extracted without them.
+* The isolboxes of CG2's wells sit one level up, on s2 and ring, because the
+* drawn cell is compared and extracted without them.
 .subckt pa_output ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS
 
 * common-source segments, body at VSS
@@ -12,15 +12,18 @@ XMab_n s1_n ab_n VSS VSS sg13_hv_nmos w=150u l=0.45u ng=30 ad=28.5p as=30p pd=16
 XMc_p s1_p c_p VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u
 XMc_n s1_n c_n VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u
 
-* first common-gate device, isolated p-well tied to its source
-* 600u/60f: 10 um fingers keep the isolated wells, and the capacitance
-* they hang on s1 and s2, small; 75 uA/um at the 45 mA peak
-XMg1_p s2_p g1_p s1_p s1_p sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
-XMg1_n s2_n g1_n s1_n s1_n sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
+* first common-gate device, on the substrate with its body at VSS
+* Its drain stays under 3.6 V, so it needs no isolated well, and dropping the
+* well takes about 0.6 pF of junction off each s1. 400u/40f: narrower than the
+* CS pair, because its Cgs on s1 costs more than the knee it saves; 110 uA/um
+* at the 45 mA peak
+XMg1_p s2_p g1_p s1_p VSS sg13_hv_nmos w=400u l=0.45u ng=40 ad=76p as=81.2p pd=415.2u ps=436.2u
+XMg1_n s2_n g1_n s1_n VSS sg13_hv_nmos w=400u l=0.45u ng=40 ad=76p as=81.2p pd=415.2u ps=436.2u
 
 * second common-gate device, isolated p-well tied to its source
-XMg2_p out_p g2_p s2_p s2_p sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
-XMg2_n out_n g2_n s2_n s2_n sg13_hv_nmos w=600u l=0.45u ng=60 ad=114p as=119.2p pd=622.8u ps=643.8u
+* 400u/40f: the well and Cgs on s2 shrink with the width; 10 um fingers
+XMg2_p out_p g2_p s2_p s2_p sg13_hv_nmos w=400u l=0.45u ng=40 ad=76p as=81.2p pd=415.2u ps=436.2u
+XMg2_n out_n g2_n s2_n s2_n sg13_hv_nmos w=400u l=0.45u ng=40 ad=76p as=81.2p pd=415.2u ps=436.2u
 
 * cross-coupled neutralization of the common-source Cgd
 XCnab_p ab_p s1_n cap_cmim w=6u l=6u

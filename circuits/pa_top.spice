@@ -17,11 +17,9 @@ Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD 
 Xbout out_p out_n RFOUT VDD VSS_out balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS_drv pa_powerdown
 
-* wells of the output stack, on the drawn stage's ports, sized as drawn
-XIso1_p s1_p ring VSS_out isolbox l=17.68u w=55.4u
-XIso1_n s1_n ring VSS_out isolbox l=17.68u w=55.4u
-XIso2_p s2_p ring VSS_out isolbox l=17.68u w=55.4u
-XIso2_n s2_n ring VSS_out isolbox l=17.68u w=55.4u
+* CG2 wells of the output stack, on the drawn stage's ports, sized as drawn
+XIso2_p s2_p ring VSS_out isolbox l=17.68u w=38.8u
+XIso2_n s2_n ring VSS_out isolbox l=17.68u w=38.8u
 
 * damp the supply decoupling
 * The baluns hold about 30 pF of bare MIM from VDD to VSS_out, which rings

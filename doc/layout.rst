@@ -38,17 +38,19 @@ and Metal4 over the row, and a substrate tie runs along the top of the row.
 The drains rise on Metal2 to two bands on Metal3 and Metal4, s1_p below and
 s1_n above.
 
-Above the row, CG1 and CG2 of each side (60 fingers of 10 um each) sit in
-their own isolated wells, drawn with the kit's isolbox and its ring of
-contacts. Each isolbox measures 55.4 by 17.68 um outside. A p-tap along the
-top of each device ties its well to its end source strips, so the body is on
-the source. Each source sheet reaches down to the band or bus below it, and
-the drains rise to a bus above the well (s2, then out). The bands and buses
-are 6 um wide on Metal3 and doubled on Metal4, because the drain and source
-paths carry peaks of 50 mA. The left CG1 reaches s1_p across
-the s1_n band on narrow Metal4 fingers, and that half of the s1_n band stays
-on Metal3 alone, which keeps the coupling between the two drain bands near
-66 fF.
+Above the row stand CG1 and CG2 of each side, 40 fingers of 10 um each.
+CG1 sits on the substrate with its body at VSS, because its drain stays under
+3.6 V, and a p-tap along the top of the device, joined to VSS through the
+substrate, keeps the latch-up spacing. CG2 sits in its own isolated well,
+drawn with the kit's isolbox and its ring of contacts, which measures 38.8 by
+17.68 um outside. A p-tap along the top of CG2 ties its well to its end source
+strips, so the body is on the source. Each source sheet reaches down to the
+band or bus below it, and the drains rise to a bus above the device (s2, then
+out). The bands and buses are 6 um wide on Metal3 and doubled on Metal4,
+because the drain and source paths carry peaks of 50 mA. The left CG1 reaches
+s1_p across the s1_n band on narrow Metal4 fingers, and that half of the s1_n
+band stays on Metal3 alone, which keeps the coupling between the two drain
+bands near 63 fF.
 
 The four neutralization capacitors sit symmetrically about the centre line.
 The two on the left share a bottom plate that rises on Metal5 to s1_p, the two
@@ -104,10 +106,12 @@ cell.
 Isolated wells
 --------------
 
-The isolboxes of the stack are not devices of this cell. Sign-off can neither
+The isolboxes of CG2 are not devices of this cell. Sign-off can neither
 compare nor extract the kit's isolbox inside a drawn cell, so the isolboxes
-sit one level up, in pa_top and in the stage and loop benches, on the ports
-s1, s2 and ring, and must be given the drawn outer size. The drawn wells stay
+sit one level up, in pa_top and in the stage, loop and model benches, on the
+ports s2 and ring, and must be given the drawn outer size. The script draws a
+common-gate device in an isolated well when its schematic body is its source,
+and on the substrate when its body is VSS. The drawn wells stay
 in the layout, and Magic extracts each one as its own p-well joined to its
 source through the tie, inside a ring that is a net through its contacts. The
 well junctions are therefore simulated from the level above and not compared

@@ -321,23 +321,29 @@ class FloorPlan:
         canvas.label("m3", drains[0], left, lower[0], left + 2.0, lower[1])
         canvas.label("m3", drains[1], right - 2.0, upper[0], right, upper[1])
 
-    def isolated_device(self, side, name, y_iso):
+    def common_gate_device(self, side, name, y_iso):
         canvas = self.canvas
         spec = self.mos(name)
         width, length, fingers = spec["width"], spec["length"], spec["fingers"]
         pitch = finger_pitch(length)
         margin = 1.6
+        drain, _, source, body = self.nodes(name)[:4]
+        isolated = body == source
+        if not isolated and body != "VSS":
+            raise RuntimeError(f"{name} needs its body on its source or on VSS")
 
-        # draw the well with the kit's isolbox, its hole fitted around the device
+        # fit the isolbox hole around the device, and keep the same room on the substrate
         hole_u = (3.05, 3.05 + 2 * margin + fingers * pitch + 0.3)
         hole_y = (y_iso + 1.05, y_iso + 1.05 + 2.8 + width + 2.78)
         hole_x = sorted((side.x(hole_u[0]), side.x(hole_u[1])))
-        canvas.pcell("isolbox", hole_x[0], hole_y[0], l=f"{hole_x[1] - hole_x[0] + 2.1:.3f}u",
-                     w=f"{hole_y[1] - hole_y[0] + 2.1:.3f}u", cont_ring="t")
+        if isolated:
+            canvas.pcell("isolbox", hole_x[0], hole_y[0], l=f"{hole_x[1] - hole_x[0] + 2.1:.3f}u",
+                         w=f"{hole_y[1] - hole_y[0] + 2.1:.3f}u", cont_ring="t")
         y_a = hole_y[0] + 2.8
         u_a = hole_u[0] + margin
         side.pcell("nmosHV", u_a, y_a, w=f"{width * fingers:.3f}u", l=f"{length:.3f}u", ng=fingers)
-        print(f"{name}: {fingers} fingers of {width} um in an isolated well")
+        place = "in an isolated well" if isolated else "on the substrate"
+        print(f"{name}: {fingers} fingers of {width} um {place}")
 
         def su(i):
             return snap(u_a + i * pitch)
@@ -362,21 +368,23 @@ class FloorPlan:
         side.box("m4", sheet[0], y_a + 0.2, sheet[1], y_a + width - 0.2)
         side.cuts("via3", sheet[0], y_a + 0.2, sheet[1], y_a + width - 0.2)
 
-        # tie the well along the top, fed from the end strips
+        # tie the body along the top
+        # A tap on the substrate gets no wire, because the row's tie already holds the substrate at VSS.
         tie = y_a + width + 0.8
         tie_x = sorted((side.x(su(0) - 0.3), side.x(su(fingers) + 0.6)))
         canvas.pcell("ptap1", tie_x[1], tie, rotate=1, w="0.78u", l=f"{tie_x[1] - tie_x[0]:.3f}u")
-        for i in (0, fingers):
-            side.box("m1", su(i), y_a + width - 0.1, su(i) + 0.3, tie + 0.64)
+        if isolated:
+            for i in (0, fingers):
+                side.box("m1", su(i), y_a + width - 0.1, su(i) + 0.3, tie + 0.64)
 
-        # contact the ring's top side, which the kit's cell leaves bare and LU.d refuses
-        side.box("m1", hole_u[0] - 0.68, hole_y[1] + 0.39, hole_u[1] + 0.68, hole_y[1] + 0.69)
-        side.cuts("cont", hole_u[0] - 0.3, hole_y[1] + 0.39, hole_u[1] + 0.3, hole_y[1] + 0.69)
+            # contact the ring's top side, which the kit's cell leaves bare and LU.d refuses
+            side.box("m1", hole_u[0] - 0.68, hole_y[1] + 0.39, hole_u[1] + 0.68, hole_y[1] + 0.69)
+            side.cuts("cont", hole_u[0] - 0.3, hole_y[1] + 0.39, hole_u[1] + 0.3, hole_y[1] + 0.69)
 
         drains = [su(j) for j in range(1, fingers, 2)]
         return {"name": name, "y_a": y_a, "width": width, "drains": drains, "sheet": sheet, "strap": strap,
                 "strap_end": su(fingers) + 1.34, "hole_u": hole_u, "top": hole_y[1] + 1.05,
-                "outer": hole_u[1] + 1.05}
+                "outer": hole_u[1] + 1.05, "isolated": isolated}
 
     def bus(self, side, device, net):
         # run the drains up to a bus over the well
@@ -401,10 +409,10 @@ class FloorPlan:
         self.out_top = 0.0
         upper = max(band for key, band in self.band.items() if key != "height")
         for side_name, side in self.sides.items():
-            first = self.isolated_device(side, f"Mg1_{side_name}", upper[1] + 2.5)
+            first = self.common_gate_device(side, f"Mg1_{side_name}", upper[1] + 2.5)
             drain, gate, source = self.nodes(f"Mg1_{side_name}")[:3]
             middle = self.bus(side, first, drain)
-            second = self.isolated_device(side, f"Mg2_{side_name}", middle[1] + 2.5)
+            second = self.common_gate_device(side, f"Mg2_{side_name}", middle[1] + 2.5)
             out = self.bus(side, second, self.nodes(f"Mg2_{side_name}")[0])
             self.out_top = max(self.out_top, out[1])
 
@@ -495,8 +503,10 @@ class FloorPlan:
         for side_name, side in self.sides.items():
             devices = self.stack[side_name]
 
-            # tap the rings of both wells onto the ring strap
+            # tap the ring of every isolated well onto the ring strap
             for device in devices.values():
+                if not device["isolated"]:
+                    continue
                 y_mid = device["y_a"] + device["width"] / 2
                 side.box("m1", device["hole_u"][1] + 0.4, y_mid - 1.0, strap["ring"][1], y_mid + 1.0)
                 side.stack("m1", "m4", strap["ring"][0], y_mid - 1.0, strap["ring"][1], y_mid + 1.0)
