@@ -206,6 +206,24 @@ no longer sits on CG2's well.
    * - idle iq_ma, tt, 20 mismatch samples
      - 13.16 to 13.99 mA
      - ``signoff sim signoff/mahsplitgate.toml idle --corner tt``
+   * - stage op1db_dbm, tt / ss_hot (stage alone between its baluns)
+     - 16.3 / 14.04 dBm
+     - ``signoff sim signoff/pa_output.toml stage --corner tt,ss_hot`` on ca62b63
+
+Operating point of the stage bench
+----------------------------------
+
+On 6055a0b the stage bench stopped at tt before its first point, with the
+operating point, gmin stepping, source stepping and the transient operating
+point all failing on NaN node voltages. It ran at ss_hot. The gb1 lift
+resistor then sat between gb1 and the source of the level-shift PMOS, whose
+nwell was tied to that inner node. An ``.op`` of the same deck converged with
+the resistor shorted, and it converged with the resistor moved to the drain
+side of the PMOS, between its gate and drain and the tracking level, which
+gives the same gb1 (2.70 V at tt against 2.39 V before the change). Commit
+ca62b63 makes that move, with the PMOS source and nwell on the decoupled gb1.
+The DC levels are unchanged, so the figures above from 6055a0b stand, and the
+stage bench on ca62b63 gives the same 14.04 dBm at ss_hot as on 6055a0b.
 
 Attempts
 --------
