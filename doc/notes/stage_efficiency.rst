@@ -99,8 +99,8 @@ CG1 sits on the substrate with its body at VSS, and CG1 and CG2 are cut from
 common-gate device on the substrate when its schematic body is VSS, and the
 isolboxes of CG1 are gone from pa_top and the benches. CG2's isolbox shrinks to
 38.8 by 17.68 um outside. CG1's body effect and its higher current density
-(110 uA/um at the peak) lower s1, so gb1 is lifted by 0.32 V through a
-3.1 kohm resistor between the level shift and gb1 in pa_bias. DRC and LVS of
+(110 uA/um at the peak) lower s1, so gb1 is lifted by about 0.3 V through a
+3.1 kohm resistor in series with the level-shift PMOS in pa_bias. DRC and LVS of
 the drawn stage pass (``signoff run signoff/pa_output.toml --only drc,lvs`` on
 the layout of 6055a0b).
 
