@@ -28,4 +28,5 @@ mahsplitgate
    notes/model_timestep
    notes/ring_ramp
    notes/balun_q
+   notes/stage_efficiency
    crossed_corners
