@@ -4,7 +4,8 @@ mahsplitgate balun windings and least losses
 
 * Each set of windings appears once for each of its ports, driven there by
 * 1 A of AC with every other port open, so one AC point gives the whole Z
-* matrix. Centre taps and the supply node sit at AC ground.
+* matrix. Centre taps sit at AC ground, the primaries' taps on the supply.
+Vsupply VDD 0 {vdd}
 
 * input windings
 Iin1 0 rfin_1 dc 0 ac 1
@@ -14,17 +15,17 @@ Xin2 rfin_2 inp_2 inn_2 0 0 windings_input
 
 * interstage windings
 Iis1 drn_1 drp_1 dc 0 ac 1
-Xis1 drp_1 drn_1 abp_1 abn_1 cp_1 cn_1 0 0 0 windings_interstage
+Xis1 drp_1 drn_1 abp_1 abn_1 cp_1 cn_1 0 0 VDD windings_interstage
 Iis2 abn_2 abp_2 dc 0 ac 1
-Xis2 drp_2 drn_2 abp_2 abn_2 cp_2 cn_2 0 0 0 windings_interstage
+Xis2 drp_2 drn_2 abp_2 abn_2 cp_2 cn_2 0 0 VDD windings_interstage
 Iis3 cn_3 cp_3 dc 0 ac 1
-Xis3 drp_3 drn_3 abp_3 abn_3 cp_3 cn_3 0 0 0 windings_interstage
+Xis3 drp_3 drn_3 abp_3 abn_3 cp_3 cn_3 0 0 VDD windings_interstage
 
 * output windings
 Iout1 outn_1 outp_1 dc 0 ac 1
-Xout1 outp_1 outn_1 rfout_1 0 0 windings_output
+Xout1 outp_1 outn_1 rfout_1 VDD 0 windings_output
 Iout2 0 rfout_2 dc 0 ac 1
-Xout2 outp_2 outn_2 rfout_2 0 0 windings_output
+Xout2 outp_2 outn_2 rfout_2 VDD 0 windings_output
 
 .option num_threads=1
 
