@@ -246,3 +246,123 @@ Review of the revised plan
        0.65 mA, gb1 branch 0.1 mA, gb2 branch 0.07 mA, ring divider 0.15
        mA), against 1.45 mA for the first cut's two ladders.
      - ``idle`` prints the quiescent current.
+
+Review of the revision for efficiency
+-------------------------------------
+
+The plan was revised once the baluns were held to Q = 10 on every whole
+winding, and read again against its own figures and the measurements it
+quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The current lost at s2 follows 1 / sqrt(1 + t^2) with
+       t = omega C_s2 k_s2 R_side, whatever the drive. At 1.3 pF, k_s2 of
+       0.52 and 170 ohm the ratio is 0.74, and the swing shares alone reach
+       only 0.79, so the stage stops near 40 % of drain efficiency.
+     - high
+     - CG1 sits on the substrate with its body at VSS, and CG1 and CG2 are
+       400 um, which takes CG1's well and a third of each Cgs off s1 and s2
+       (:doc:`notes/stage_efficiency`).
+     - ``sweep`` prints ``stage_efficiency_pct``, ``inner_current_ratio`` and
+       ``c_s2_k_s2_pf`` at OP1dB at every corner.
+   * - The gain targets assume a spread of 3.5 dB from tt to ss_hot, but the
+       baluns of Q 10 gave 5.0 dB, 3.9 dB of it from temperature.
+     - high
+     - Most of the spread sits in the stack, whose CG devices run at the AB
+       segment's quiescent current, not in the driver
+       (:doc:`notes/gain_spread`). The narrower CG devices take most of it
+       back. A bias of constant gm from a kit resistor was not built,
+       because the slow corners take the worst-case resistors.
+     - ``sparam`` and ``tone`` at every corner; :doc:`notes/gain_spread`
+       records the spread of each attempt.
+   * - The output balun's secondary returned the load current through a
+       ground wire that the output stage shares, which puts j53 ohm in
+       series with the load and closes a loop back to the source.
+     - high
+     - The secondary returns through its own pin, VSS_rf, bonded beside
+       RFOUT with two ground wires, and the input pair sits at the other
+       edge (:doc:`notes/package_compression`).
+     - ``package`` prints ``op1db_segmented_dbm`` and ``op1db_all_ab_dbm``
+       in the package at every corner; rows ``package_op1db_segmented`` and
+       ``package_op1db_all_ab``.
+   * - A driver held to 10 % of the DC power at compression has less than
+       its own quiescent current and could not drive the stage's gates.
+     - medium
+     - The driver is budgeted at 15 % or less of the DC power at
+       compression.
+     - ``sweep`` prints ``driver_share_pct`` at every corner.
+
+Held-out review on baluns of Q 10
+---------------------------------
+
+Decks kept outside the project measured the stage on baluns of Q 10 and
+found the cases below. Each was reproduced with the project's own benches
+before any change was made against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Each centre-tapped winding was two halves of Q = 10 coupled by 0.7,
+       so the whole winding had Q = 17 and the output balun lost 0.81 dB,
+       under the 0.87 dB floor of windings with Q = 10.
+     - high
+     - Q = 10 on every whole winding, couplings at or under 0.8, each with
+       its physical reason (:doc:`notes/balun_q`).
+     - ``balun`` rows ``winding_q_*`` (9.5 to 10.5) and
+       ``balun_least_loss`` (0.87 dB or more).
+   * - The PAE curve saturates near its compression value, so bias alone
+       cannot close the PAE rows, and nothing showed where the DC power went.
+     - high
+     - The sweep prints a loss budget at OP1dB, and every change for
+       efficiency names the term it moved.
+     - ``sweep`` budget figures; :doc:`notes/balun_q`,
+       :doc:`notes/stage_efficiency` and the other efficiency notes.
+   * - The package bench's tone case ran 2 to 7 dB under compression from a
+       stale table of inputs, and at the true input the package cost 0.8 to
+       1.9 dB with the load current returning through VSS_out.
+     - high
+     - The package bench searches for its own compression point in both
+       modes, and the output balun returns through VSS_rf.
+     - ``package`` rows ``package_op1db_segmented`` and
+       ``package_op1db_all_ab``; :doc:`notes/package_compression`.
+   * - Devices whose voltage moves with the signal had little margin at
+       3.6 V, and the stress row read 3.6 V at every corner from devices
+       across the supply, which hid them.
+     - medium
+     - The stress bench also prints the largest voltage of a pair that
+       moves by more than 100 mV, with its device and pair.
+     - ``stress`` row ``device_voltage_signal`` (3.45 V or less).
+   * - The least mu sat at 10 GHz, where any network tends to 1, and
+       nothing printed mu where the amplifier has gain.
+     - medium
+     - ``sparam`` also prints the least mu from 0.5 to 6 GHz.
+     - ``sparam`` row ``stability_band`` (1.05 or more).
+   * - ``make sweep`` and ``make bench`` failed on a fresh clone, because
+       only ``make check`` ran the extraction.
+     - medium
+     - Both targets build the GDS and the extraction first, as a file
+       target that reruns only when the layout or its scripts change.
+     - ``make sweep`` on a fresh clone.
+   * - ``.ci/run`` took 33 minutes, over the 30 that CI aims at.
+     - low
+     - See the CI time in the README's results section.
+     - The CI run that writes the README's results.
+   * - The extracted stage has four nets that no device terminal reaches,
+       coupled to g1_n, g2_n, gb1 and gb2.
+     - low
+     - They are not loose metal. Each is the poly body of an rppd gate feed
+       resistor, which Magic extracts as a node of its own and couples to
+       its neighbours by about 1 fF. They stay, and are named here.
+     - The extracted netlist of ``make extract``.
