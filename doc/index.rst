@@ -29,4 +29,5 @@ mahsplitgate
    notes/ring_ramp
    notes/balun_q
    notes/stage_efficiency
+   notes/gain_spread
    crossed_corners
