@@ -11,7 +11,7 @@ Ren VDD EN 1k
 Rmode VDD MODE 1k
 Rsource RFIN 0 50
 Rload RFOUT 0 50
-Xdut RFIN RFOUT VDD 0 0 0 EN MODE IREF pa_top
+Xdut RFIN RFOUT VDD 0 0 0 0 EN MODE IREF pa_top
 
 .option num_threads=1 method=gear reltol=1e-4
 

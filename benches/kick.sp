@@ -16,7 +16,7 @@ Rmode mode_drive MODE 1k
 Vpulse source 0 pwl(0 0 25n 0 25.05n 0.2 25.15n 0.2 25.2n 0)
 Rsource source RFIN 50
 Rload RFOUT 0 50
-Xdut RFIN RFOUT VDD 0 0 0 EN MODE IREF pa_top
+Xdut RFIN RFOUT VDD 0 0 0 0 EN MODE IREF pa_top
 
 .option num_threads=1 method=gear reltol=1e-4
 

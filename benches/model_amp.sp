@@ -14,7 +14,7 @@ Iref_bench VDD iref_feed 50u
 Riref iref_feed IREF 1k
 Ren VDD EN 1k
 Rmode VDD MODE 1k
-Xdut RFIN RFOUT VDD 0 0 0 EN MODE IREF pa_top
+Xdut RFIN RFOUT VDD 0 0 0 0 EN MODE IREF pa_top
 
 * 2.5 GHz from 50 ohm, its amplitude stepped by the envelope
 Bsource source 0 v=v(envelope)*sin(2*pi*2.5e9*time)

@@ -13,7 +13,7 @@ Iref_bench VDD iref_feed 50u
 Riref iref_feed IREF 1k
 Ren VDD EN 1k
 Rmode VDD MODE 1k
-Xdut RFIN RFOUT VDD 0 0 0 EN MODE IREF pa_top
+Xdut RFIN RFOUT VDD 0 0 0 0 EN MODE IREF pa_top
 
 * 50 ohm source, and a load that adds no noise of its own
 Vsource source 0 dc 0 ac 1

@@ -35,7 +35,7 @@ XIso1_p s1_p ring 0 isolbox l=17.68u w=55.4u
 XIso1_n s1_n ring 0 isolbox l=17.68u w=55.4u
 XIso2_p s2_p ring 0 isolbox l=17.68u w=55.4u
 XIso2_n s2_n ring 0 isolbox l=17.68u w=55.4u
-Xbout out_p out_n RFOUT vdd_stage 0 balun_output
+Xbout out_p out_n RFOUT vdd_stage 0 0 balun_output
 Rload RFOUT 0 50
 
 * bias and power-down

@@ -1,9 +1,13 @@
-mahsplitgate stability with bond wires on the supply and ground pins
+mahsplitgate stability and compression with bond wires on every pad
 
 .include ../circuits/baluns.spice
 .include ../circuits/pa_top.spice
 
 .include package_pins.spice
+
+* fundamental at the load, for the compression search
+Bfund_sin fund_sin 0 v=v(rfout_board)*sin(2*pi*2.5e9*time)
+Bfund_cos fund_cos 0 v=v(rfout_board)*cos(2*pi*2.5e9*time)
 
 .option num_threads=1 method=gear reltol=1e-4
 
@@ -12,28 +16,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* pick the compression input of the ideal-supply sweep at this corner
-* The deck is not told its corner, so it tells them apart by supply and
-* temperature. Update the table whenever the sweep bench moves.
-op
-let celsius = v(celsius)
-let volts = v(supply)
-let pin = -9.7
-if volts > 3.45
-  let pin = -10.0
-end
-if volts < 3.15
-  let pin = -9.8
-  if celsius < 50
-    let pin = -14.4
-  end
-end
-echo "compression_pin_dbm = $&pin"
-alterparam pin_dbm = $&pin
-
-* keep the loop count where every plot sees it
+* keep the search state where every plot sees it
 setplot const
 let mode = 1
+let pin = -20
+let step = 4
+let gain = 0
+let gain_ref = 0
+let below_pin = -20
+let below_gain = 0
+let above_pin = 99
+let above_gain = 0
+let searching = 1
+let compression_pin = 0
 
 * segmented first, then all class AB
 while mode >= 0
@@ -56,13 +51,65 @@ while mode >= 0
   tran 20p 600n 0 20p
   wrdata package_idle_{$&mode}.txt i(Vsupply) v(VDD) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
 
-  * drive a tone at the compression input
+  * search for 1 dB compression
+  * Steps of 4 dB go up from the -20 dBm reference until the gain has
+  * fallen 0.3 dB, then 1 dB steps. A 4 dB step that lands past compression
+  * is filled in downwards in 1 dB steps, so the bracket is always 1 dB.
   alterparam ramp = 0
   alterparam tone = 1
-  reset
-  save v(source) v(RFIN) v(RFOUT) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out)
-  tran 5p 60n 0 10p
-  wrdata package_tone_{$&mode}.txt v(source) v(RFIN) v(RFOUT) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out)
+  let pin = -20
+  let step = 4
+  let below_pin = -20
+  let above_pin = 99
+  let searching = 1
+  while searching > 0
+    alterparam pin_dbm = $&pin
+    reset
+    save v(source) v(rfout_board) i(Vsupply) v(VDD) v(fund_sin) v(fund_cos)
+    tran 5p 60n 0 5p
+    wrdata package_search_{$&mode}_{$&pin}.txt v(source) v(rfout_board) i(Vsupply) v(VDD)
+    meas tran fund_s integ v(fund_sin) from=56n to=60n
+    meas tran fund_c integ v(fund_cos) from=56n to=60n
+    let gain = 10*log10(1e3*(sqrt(fund_s^2 + fund_c^2)/2n)^2/100) - pin
+    echo "search: pin $&pin dBm, gain $&gain dB"
+    if pin = -20
+      let gain_ref = gain
+    end
+    if gain > gain_ref - 1
+      let below_pin = pin
+      let below_gain = gain
+      if gain < gain_ref - 0.3
+        let step = 1
+      end
+    else
+      let above_pin = pin
+      let above_gain = gain
+    end
+    if above_pin - below_pin < 1.5
+      let searching = 0
+    else
+      if above_pin < 99
+        let pin = above_pin - 1
+      else
+        let pin = pin + step
+      end
+    end
+    if pin > 6
+      echo "search: no compression up to 6 dBm"
+      let searching = 0
+    end
+  end
+
+  * drive a tone at the compression input for the spur and the pin ripple
+  if above_pin < 99
+    let compression_pin = below_pin + (below_gain - gain_ref + 1)/(below_gain - above_gain)*(above_pin - below_pin)
+    echo "search: compression input $&compression_pin dBm"
+    alterparam pin_dbm = $&compression_pin
+    reset
+    save v(source) v(RFIN) v(rfout_board) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(VSS_rf)
+    tran 5p 60n 0 10p
+    wrdata package_tone_{$&mode}.txt v(source) v(RFIN) v(rfout_board) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(VSS_rf)
+  end
   let mode = mode - 1
 end
 .endc

@@ -9,4 +9,4 @@ Ven en_drive 0 {en_level}
 Ren en_drive EN 1k
 Vmode mode_drive 0 {mode_level}
 Rmode mode_drive MODE 1k
-Xdut RFIN RFOUT VDD 0 0 0 EN MODE IREF pa_top
+Xdut RFIN RFOUT VDD 0 0 0 0 EN MODE IREF pa_top

@@ -131,14 +131,18 @@ Ksa Lpa Lsec 0.7
 Ksb Lpb Lsec 0.7
 .ends windings_output
 
-.subckt balun_output out_p out_n rfout VDD VSS
-Xw out_p out_n rfout VDD VSS windings_output
+* The secondary and its tuning return the load current through VSS_rf, the
+* ground pads beside RFOUT, while the centre-tap decoupling stays on VSS. A
+* ground wire shared with the stage would put the load current's bounce on
+* VDD and back into the input.
+.subckt balun_output out_p out_n rfout VDD VSS VSS_rf
+Xw out_p out_n rfout VDD VSS_rf windings_output
 
 * primary tuning from each drain to VDD, because a capacitor across the
 * drains would see twice the drain swing
 XCpri_p out_p VDD cap_cmim w=18u l=18u
 XCpri_n out_n VDD cap_cmim w=18u l=18u
-XCsec rfout VSS cap_cmim w=32u l=32u
+XCsec rfout VSS_rf cap_cmim w=32u l=32u
 
 * centre-tap decoupling
 XCtap VDD VSS cap_cmim w=82u l=82u

@@ -1,20 +1,20 @@
 * mahsplitgate top level
 
-* Three ground pins, each on its own bond wire, keep the load current away
+* Four ground pins, each on its own bond wires, keep the load current away
 * from the input. The output balun's secondary returns the load current
-* through VSS_out, with the output stage and the interstage secondaries, so
-* the bounce of that wire moves only the output side. The driver, bias and
-* power-down return through VSS_drv. The input balun's primary, which turns
-* any voltage between its ground and the board into a differential input,
-* has VSS_in to itself, so the driver's common-mode current cannot bounce it
-* either. A shared ground closed a loop from the output back to the input.
-.subckt pa_top RFIN RFOUT VDD VSS_in VSS_drv VSS_out EN MODE IREF
+* through VSS_rf, whose pads flank RFOUT, so the load loop closes through its
+* own wires and nothing else on the die. The output stage, the interstage
+* secondaries and the supply decoupling return through VSS_out. The driver,
+* bias and power-down return through VSS_drv. The input balun's primary,
+* which turns any voltage between its ground and the board into a
+* differential input, has VSS_in to itself at the opposite edge of the die.
+.subckt pa_top RFIN RFOUT VDD VSS_in VSS_drv VSS_out VSS_rf EN MODE IREF
 Xbin RFIN in_p in_n vg_driver VSS_in balun_input
 Xdrv in_p in_n drv_p drv_n VDD VSS_drv bias_return pa_driver
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS_out balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS_out pa_output
 Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD VSS_drv pa_bias
-Xbout out_p out_n RFOUT VDD VSS_out balun_output
+Xbout out_p out_n RFOUT VDD VSS_out VSS_rf balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS_drv pa_powerdown
 
 * wells of the output stack, on the drawn stage's ports, sized as drawn

@@ -379,53 +379,113 @@ def test_balance_without_its_tone_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasurementError, match="no such file"):
         benches.balance(str(tmp_path))
 
-# stability in the package
+# stability and compression in the package
 
-def package_tone_columns(t, spur_dbc, pin_dbm=-6.0):
+# gain against input of each mode's search, segmented compressing at -7.33 dBm
+# in 1 dB steps and all-AB at -12.375 dBm after a 4 dB step filled in downwards
+SEARCH_GAINS = {1: {-20: 20.0, -16: 20.0, -12: 19.9, -8: 19.6, -7: 18.7},
+                0: {-20: 26.0, -16: 25.9, -13: 25.5, -12: 24.7}}
+COMPRESSION_PIN = {1: -22 / 3, 0: -12.375}
+
+
+def search_columns(t, pin_dbm, gain_db, end=60e-9):
+    t = t[t <= end + 1e-15]
+    source = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    output = math.sqrt(2 * 50 * 1e-3 * 10 ** ((pin_dbm + gain_db) / 10))
+    return {"time": t, "v(source)": source * np.sin(OMEGA * t), "v(rfout_board)": output * np.sin(OMEGA * t),
+            "i(vsupply)": np.full_like(t, -0.04), "v(vdd)": np.full_like(t, 3.3)}
+
+
+def package_tone_columns(t, spur_dbc, pin_dbm, gain_db=20.0):
     amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
     source = amplitude * np.sin(OMEGA * t)
     spur = amplitude * 10 ** (spur_dbc / 20) * np.sin(2 * math.pi * 2.43e9 * t)
-    vout = 10.0 * (source + spur)
-    return {"time": t, "v(source)": source, "v(rfout)": vout + 0.01 * vout ** 2,
-            "i(vsupply)": np.full_like(t, -0.04), "v(vdd)": 3.3 + 0.05 * np.sin(OMEGA * t + 1.0)}
+    scale = 0.5 * 10 ** (gain_db / 20)
+    vout = scale * (source + spur)
+    return {"time": t, "v(source)": source, "v(rfout_board)": vout + 0.01 * vout ** 2,
+            "i(vsupply)": np.full_like(t, -0.04), "v(vdd)": 3.3 + 0.05 * np.sin(OMEGA * t + 1.0),
+            "v(vss_out)": 0.02 * np.sin(OMEGA * t), "v(vss_rf)": 0.03 * np.sin(OMEGA * t)}
 
 
-def write_package(folder, spur_dbc, idle_residual=0.0):
+def write_package(folder, spur_dbc, idle_residual=0.0, gains=SEARCH_GAINS, tone_pin=COMPRESSION_PIN):
     kicked = np.linspace(0, 65e-9, 65 * 200 + 1)
     started = np.linspace(0, 600e-9, 24001)
+    searched = np.linspace(0, 60e-9, 60 * 200 + 1)
     toned = np.linspace(0, 80e-9, 80 * 320 + 1)
     for mode in (0, 1):
         write_table(folder / f"package_kick_{mode}.txt", kick_columns(kicked, {}))
         write_table(folder / f"package_idle_{mode}.txt", idle_columns(started, idle_residual))
-        write_table(folder / f"package_tone_{mode}.txt", package_tone_columns(toned, spur_dbc))
+        for pin_dbm, gain_db in gains[mode].items():
+            write_table(folder / f"package_search_{mode}_{pin_dbm}.txt", search_columns(searched, pin_dbm, gain_db))
+        write_table(folder / f"package_tone_{mode}.txt", package_tone_columns(toned, spur_dbc, tone_pin[mode]))
 
 
-def test_package_reads_spur_gain_and_residual(tmp_path, capsys):
+def read_package(folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    benches.package(str(folder))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_package_reads_compression_in_both_modes(tmp_path, capsys, monkeypatch):
+    write_package(tmp_path, -45.0)
+    printed = read_package(tmp_path, capsys, monkeypatch)
+    # 1 dB under the reference gain, interpolated in the 1 dB bracket
+    assert float(printed["compression_pin_segmented_dbm"]) == pytest.approx(-7.333, abs=0.01)
+    assert float(printed["op1db_segmented_dbm"]) == pytest.approx(11.667, abs=0.01)
+    assert float(printed["compression_pin_all_ab_dbm"]) == pytest.approx(-12.375, abs=0.01)
+    assert float(printed["op1db_all_ab_dbm"]) == pytest.approx(12.625, abs=0.01)
+    assert float(printed["gain_ref_all_ab_db"]) == pytest.approx(26.0, abs=0.01)
+
+
+def test_package_reads_spur_gain_and_residual(tmp_path, capsys, monkeypatch):
     write_package(tmp_path, -45.0, idle_residual=3e-3)
-    benches.package(str(tmp_path))
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    printed = read_package(tmp_path, capsys, monkeypatch)
     # the square term puts the second harmonic 9 dB over the spur
     assert float(printed["spur_segmented_dbc"]) == pytest.approx(-45.0, abs=0.3)
     assert float(printed["spur_all_ab_dbc"]) == pytest.approx(-45.0, abs=0.3)
     assert float(printed["rf_residual_all_ab_mv"]) == pytest.approx(3.0, rel=0.05)
     assert float(printed["vdd_ripple_segmented_mv"]) == pytest.approx(50.0, rel=1e-3)
+    assert float(printed["vss_out_bounce_all_ab_mv"]) == pytest.approx(20.0, rel=1e-3)
+    assert float(printed["vss_rf_bounce_all_ab_mv"]) == pytest.approx(30.0, rel=1e-3)
     # a spur 45 dB down moves a 10-cycle window by up to 0.05 dB
-    assert float(printed["gain_all_ab_db"]) == pytest.approx(26.02, abs=0.06)
+    assert float(printed["gain_all_ab_db"]) == pytest.approx(20.0, abs=0.06)
     assert float(printed["cm_ring_all_ab"]) < 1e-6
 
 
-def test_package_with_a_garbled_tone_fails(tmp_path):
+def test_package_search_that_never_compresses_fails(tmp_path, capsys, monkeypatch):
+    flat = {mode: {pin: 20.0 - 0.1 * index for index, pin in enumerate(gains)}
+            for mode, gains in SEARCH_GAINS.items()}
+    write_package(tmp_path, -45.0, gains=flat)
+    with pytest.raises(MeasurementError, match="never falls"):
+        read_package(tmp_path, capsys, monkeypatch)
+
+
+def test_package_spur_tone_away_from_compression_fails(tmp_path, capsys, monkeypatch):
+    write_package(tmp_path, -45.0, tone_pin={1: -22 / 3, 0: -10.0})
+    with pytest.raises(MeasurementError, match="spur tone"):
+        read_package(tmp_path, capsys, monkeypatch)
+
+
+def test_package_search_point_cut_short_fails(tmp_path, capsys, monkeypatch):
+    write_package(tmp_path, -45.0)
+    searched = np.linspace(0, 60e-9, 60 * 200 + 1)
+    write_table(tmp_path / "package_search_1_-8.txt", search_columns(searched, -8, 19.6, end=40e-9))
+    with pytest.raises(MeasurementError, match="short of"):
+        read_package(tmp_path, capsys, monkeypatch)
+
+
+def test_package_with_a_garbled_tone_fails(tmp_path, capsys, monkeypatch):
     write_package(tmp_path, -45.0)
     path = tmp_path / "package_tone_0.txt"
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        benches.package(str(tmp_path))
+        read_package(tmp_path, capsys, monkeypatch)
 
 
-def test_package_without_its_idle_record_fails(tmp_path):
+def test_package_without_its_idle_record_fails(tmp_path, capsys, monkeypatch):
     write_package(tmp_path, -45.0)
     (tmp_path / "package_idle_1.txt").unlink()
     with pytest.raises(MeasurementError):
-        benches.package(str(tmp_path))
+        read_package(tmp_path, capsys, monkeypatch)

@@ -42,10 +42,10 @@ def differential(table, prefix, name):
     return table[f"v({prefix}{name}_p)"] - table[f"v({prefix}{name}_n)"]
 
 
-def tone_point(table, pin_dbm, vdd):
+def tone_point(table, pin_dbm, vdd, output="v(rfout)"):
     """Settle check, then output power, DC power and PAE of one tone."""
     t = table["time"]
-    vout = table["v(rfout)"]
+    vout = table[output]
     isupply = -table["i(vsupply)"]
     power.check_settled(t, vout, isupply, FREQ)
     # the bench draws IREF from the same supply, so i(vsupply) holds it already
@@ -159,11 +159,14 @@ def sweep_files(folder, stem):
     return sorted(points)
 
 
-def read_sweep(folder, stem, vdd, required=()):
+def read_sweep(folder, stem, vdd, required=(), output="v(rfout)", end=None):
     pins, pouts, paes, tables = [], [], [], {}
     for pin_dbm, path in sweep_files(folder, stem):
-        table = waveform.read_table(path, required=("v(rfout)", "i(vsupply)", *required), verbose=False)
-        result = tone_point(table, pin_dbm, vdd)
+        table = waveform.read_table(path, required=(output, "i(vsupply)", *required), verbose=False)
+        if end is not None and table["time"][-1] < end - 1e-12:
+            raise MeasurementError(f"{os.path.basename(path)} ends at {table['time'][-1]:.4g} s, "
+                                   f"short of {end:.4g} s")
+        result = tone_point(table, pin_dbm, vdd, output)
         print(f"{stem}: pin {pin_dbm:6.1f} dBm  pout {result.pout_dbm:6.2f} dBm  "
               f"gain {result.gain_db:6.2f} dB  PAE {result.pae_pct:5.1f} %", flush=True)
         pins.append(pin_dbm)
@@ -590,11 +593,33 @@ SPUR_TOP_HZ = 4 * FREQ
 # which puts a skirt 46 dB down two bins either side, so two bins (50 MHz)
 # around each harmonic belong to it.
 SPUR_GUARD_BINS = 2
+PACKAGE_OUTPUT = "v(rfout_board)"
+SEARCH_END = 60e-9
+# The deck aims its spur tone at the compression input that it interpolates
+# from its own reading of the fundamental, which must agree with this one.
+COMPRESSION_MATCH_DB = 0.05
 
 
-def package_tone(table, label):
+def package_compression(folder, mode, label, vdd):
+    """Compression from the deck's search, with the sweep's own rules."""
+    curve, _ = read_sweep(folder, f"package_search_{mode}", vdd, output=PACKAGE_OUTPUT, end=SEARCH_END)
+    emit(f"gain_ref_{label}_db", curve.reference_gain_db())
+    emit(f"op1db_{label}_dbm", curve.op1db())
+    emit(f"compression_pin_{label}_dbm", curve.ip1db())
+    emit(f"pae_p1db_{label}_pct", curve.pae_p1db())
+    return curve
+
+
+def package_tone(table, label, compression_pin_dbm):
     t = table["time"]
-    vout = table["v(rfout)"]
+    vout = table[PACKAGE_OUTPUT]
+
+    # check the tone sits at the compression input
+    source = abs(phasor(table, table["v(source)"]))
+    pin_dbm = power.available_power_dbm(source)
+    if abs(pin_dbm - compression_pin_dbm) > COMPRESSION_MATCH_DB:
+        raise MeasurementError(f"{label}: spur tone at {pin_dbm:.3f} dBm, but the search "
+                               f"compresses at {compression_pin_dbm:.3f} dBm")
 
     # No settling check here: a line 40 dB down already moves a 10-cycle
     # window by 0.09 dB, and a record still settling can only raise the spur.
@@ -602,16 +627,17 @@ def package_tone(table, label):
     print(f"{label}: strongest line off the harmonics at {spur.freq_hz / 1e9:.3f} GHz", flush=True)
     emit(f"spur_{label}_dbc", spur.dbc)
 
-    # drive level and supply pin ripple
-    source = abs(phasor(table, table["v(source)"]))
-    pin_dbm = power.available_power_dbm(source)
+    # output, supply pin ripple and ground bounce
     pout_dbm = power.tone_power_dbm(t, vout, FREQ, WINDOW_CYCLES)
     emit(f"pout_{label}_dbm", pout_dbm)
     emit(f"gain_{label}_db", pout_dbm - pin_dbm)
     emit(f"vdd_ripple_{label}_mv", 1e3 * abs(phasor(table, table["v(vdd)"])))
+    for pin in ("vss_out", "vss_rf"):
+        emit(f"{pin}_bounce_{label}_mv", 1e3 * abs(phasor(table, table[f"v({pin})"])))
 
 
 def package(folder):
+    vdd = supply_volts()
     for mode, label in MODES:
         emit_ringing(waveform.read_table(os.path.join(folder, f"package_kick_{mode}.txt")), label)
 
@@ -621,9 +647,11 @@ def package(folder):
         emit(f"iq_{label}_ma", 1e3 * current)
         emit(f"rf_residual_{label}_mv", 1e3 * residual)
 
+        curve = package_compression(folder, mode, label, vdd)
         toned = waveform.read_table(os.path.join(folder, f"package_tone_{mode}.txt"),
-                                    required=("v(source)", "v(rfout)", "i(vsupply)", "v(vdd)"))
-        package_tone(toned, label)
+                                    required=("v(source)", PACKAGE_OUTPUT, "i(vsupply)", "v(vdd)",
+                                              "v(vss_out)", "v(vss_rf)"))
+        package_tone(toned, label, curve.ip1db())
 
 
 BENCHES = {
