@@ -4,8 +4,11 @@
 .param ramp=0 kicks=0 tone=0 mode_high=1 pin_dbm=-20
 
 * bond wire model
-* Every pad has one wire of 1 nH, VDD one of 1.5 nH, each with 0.2 ohm for
-* each nH, the skin-effect resistance of a 25 um gold wire at 2.5 GHz.
+* Every wire is 1 nH, the one on VDD 1.5 nH, each with 0.2 ohm for each nH,
+* the skin-effect resistance of a 25 um gold wire at 2.5 GHz. VSS_drv and
+* VSS_out take two wires each, because the second harmonic of the driver's
+* and the stage's current bounces a single wire enough to pull the C
+* segment's bias down.
 * Neighbouring wires on one edge couple by 0.3. The input pads sit on the
 * west edge and the output pads on the east edge, so no wire of the load's
 * loop couples to a wire of the input's loop.
@@ -19,40 +22,46 @@ Cdecouple vdd_board decouple_esl 100p
 Ldecouple decouple_esl decouple_esr 0.7n
 Rdecouple decouple_esr 0 0.1
 
-* bond the west edge, in pad order: EN, MODE, IREF, VSS_drv, VSS_in, RFIN
+* bond the west edge, in pad order: EN, MODE, IREF, VSS_drv twice, VSS_in, RFIN
 Lwire_en en_board en_wire {wire}
 Rwire_en en_wire EN {wire*ohm_per_henry}
 Lwire_mode mode_board mode_wire {wire}
 Rwire_mode mode_wire MODE {wire*ohm_per_henry}
 Lwire_iref iref_board iref_wire {wire}
 Rwire_iref iref_wire IREF {wire*ohm_per_henry}
-Lwire_vss_drv 0 vss_drv_wire {wire}
-Rwire_vss_drv vss_drv_wire VSS_drv {wire*ohm_per_henry}
+Lwire_vss_drv_a 0 vss_drv_a_wire {wire}
+Rwire_vss_drv_a vss_drv_a_wire VSS_drv {wire*ohm_per_henry}
+Lwire_vss_drv_b 0 vss_drv_b_wire {wire}
+Rwire_vss_drv_b vss_drv_b_wire VSS_drv {wire*ohm_per_henry}
 Lwire_vss_in 0 vss_in_wire {wire}
 Rwire_vss_in vss_in_wire VSS_in {wire*ohm_per_henry}
 Lwire_rfin rfin_board rfin_wire {wire}
 Rwire_rfin rfin_wire RFIN {wire*ohm_per_henry}
 Kwest1 Lwire_en Lwire_mode {coupling}
 Kwest2 Lwire_mode Lwire_iref {coupling}
-Kwest3 Lwire_iref Lwire_vss_drv {coupling}
-Kwest4 Lwire_vss_drv Lwire_vss_in {coupling}
-Kwest5 Lwire_vss_in Lwire_rfin {coupling}
+Kwest3 Lwire_iref Lwire_vss_drv_a {coupling}
+Kwest4 Lwire_vss_drv_a Lwire_vss_drv_b {coupling}
+Kwest5 Lwire_vss_drv_b Lwire_vss_in {coupling}
+Kwest6 Lwire_vss_in Lwire_rfin {coupling}
 
-* bond the east edge, in pad order: VDD, VSS_out, VSS_rf, RFOUT, VSS_rf
+* bond the east edge, in pad order: VDD, VSS_out twice, VSS_rf, RFOUT, VSS_rf
 Lwire_vdd vdd_board vdd_wire {wire_vdd}
 Rwire_vdd vdd_wire VDD {wire_vdd*ohm_per_henry}
-Lwire_vss_out 0 vss_out_wire {wire}
-Rwire_vss_out vss_out_wire VSS_out {wire*ohm_per_henry}
+Lwire_vss_out_a 0 vss_out_a_wire {wire}
+Rwire_vss_out_a vss_out_a_wire VSS_out {wire*ohm_per_henry}
+Lwire_vss_out_b 0 vss_out_b_wire {wire}
+Rwire_vss_out_b vss_out_b_wire VSS_out {wire*ohm_per_henry}
 Lwire_vss_rf_a 0 vss_rf_a_wire {wire}
 Rwire_vss_rf_a vss_rf_a_wire VSS_rf {wire*ohm_per_henry}
 Lwire_rfout rfout_board rfout_wire {wire}
 Rwire_rfout rfout_wire RFOUT {wire*ohm_per_henry}
 Lwire_vss_rf_b 0 vss_rf_b_wire {wire}
 Rwire_vss_rf_b vss_rf_b_wire VSS_rf {wire*ohm_per_henry}
-Keast1 Lwire_vdd Lwire_vss_out {coupling}
-Keast2 Lwire_vss_out Lwire_vss_rf_a {coupling}
-Keast3 Lwire_vss_rf_a Lwire_rfout {coupling}
-Keast4 Lwire_rfout Lwire_vss_rf_b {coupling}
+Keast1 Lwire_vdd Lwire_vss_out_a {coupling}
+Keast2 Lwire_vss_out_a Lwire_vss_out_b {coupling}
+Keast3 Lwire_vss_out_b Lwire_vss_rf_a {coupling}
+Keast4 Lwire_vss_rf_a Lwire_rfout {coupling}
+Keast5 Lwire_rfout Lwire_vss_rf_b {coupling}
 
 * take the static pins and the reference from the board
 Iref_bench vdd_board iref_feed pwl(0 {50u*(1-ramp)} 20n 50u 45n 50u 45.1n {50u+5u*kicks})
