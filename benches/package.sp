@@ -53,8 +53,9 @@ while mode >= 0
 
   * search for 1 dB compression
   * Steps of 4 dB go up from the -20 dBm reference until the gain has
-  * fallen 0.3 dB, then 1 dB steps. A 4 dB step that lands past compression
-  * is filled in downwards in 1 dB steps, so the bracket is always 1 dB.
+  * fallen 0.3 dB, then 2 dB steps, and 1 dB steps once it has fallen
+  * 0.6 dB. A step that lands past compression is filled in downwards in
+  * 1 dB steps, so the bracket is always 1 dB.
   alterparam ramp = 0
   alterparam tone = 1
   let pin = -20
@@ -79,6 +80,9 @@ while mode >= 0
       let below_pin = pin
       let below_gain = gain
       if gain < gain_ref - 0.3
+        let step = 2
+      end
+      if gain < gain_ref - 0.6
         let step = 1
       end
     else

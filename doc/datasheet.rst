@@ -747,12 +747,57 @@ that you can see that they are noisy devices in it. Under drive the noise
 folds from harmonics and the C segment adds its own, so the floor at the
 compression point will be higher than this estimate.
 
-Stability in a package
-----------------------
+Mounting the die
+----------------
 
-The amplifier is stable with bond wires of 1 nH on VDD and 0.5 nH on each
-ground pin, in both modes and at every corner (``package`` rows). The package
-and its results are described in the note on package oscillation.
+Mount the die with its input pads on one edge and its output pads on the
+opposite edge, and bond every pad to the board as in the table. The load's
+current leaves on RFOUT and returns on the two VSS_rf wires beside it, so it
+reaches no other ground of the die. Shared and mutual inductance between the
+load's loop and the input's loop is budgeted at 25 pH, which the opposite
+edges meet with room to spare. Place the supply capacitor next to the VDD
+wire's landing and return every ground wire to the same ground plane as the
+RF source and the load.
+
+.. list-table:: Pads and bond wires, in pad order along each edge
+   :header-rows: 1
+
+   * - Edge
+     - Pad
+     - Wires
+     - Inductance of each wire
+   * - input
+     - EN, MODE, IREF
+     - one each
+     - 1 nH
+   * - input
+     - VSS_drv
+     - two
+     - 1 nH
+   * - input
+     - VSS_in, then RFIN at the end of the row
+     - one each
+     - 1 nH
+   * - output
+     - VDD
+     - one
+     - 1.5 nH
+   * - output
+     - VSS_out
+     - two
+     - 1 nH
+   * - output
+     - VSS_rf, RFOUT, VSS_rf
+     - one each
+     - 1 nH
+
+Each wire has 0.2 ohm for each nH, and wires next to each other on one edge
+couple by 0.3. The board feeds VDD through 0.5 ohm and decouples it with
+100 pF of 0.1 ohm ESR and 0.7 nH ESL. The ``package`` bench simulates exactly
+this mounting at every corner: kicks and a supply ramp for ringing, a search
+for 1 dB compression in both modes, and a tone at that input for spurs and
+the ripple on the VDD pin. Its figures are in the note on compression in the
+package.
 
 Area
 ----
