@@ -20,7 +20,7 @@ Xbin RFIN in_p in_n vg_driver VSS balun_input
 Xdrv in_p in_n drv_p drv_n VDD VSS bias_return pa_driver
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS pa_output
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring loop_out loop_in bias_return VDD VSS pa_bias
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring loop_out loop_in bias_return VDD VSS VSS pa_bias
 Xbout out_p out_n RFOUT VDD VSS VSS balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS pa_powerdown
 

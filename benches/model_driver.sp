@@ -35,7 +35,7 @@ XIso2_p s2_p ring 0 isolbox l=17.68u w=55.4u
 XIso2_n s2_n ring 0 isolbox l=17.68u w=55.4u
 
 * bias and power-down
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 pa_bias
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 0 pa_bias
 Xpd EN IREF vg_driver vg_ab vg_c bias_return vdd_bias 0 pa_powerdown
 
 * wire loads between the blocks, as in the whole amplifier

@@ -39,7 +39,7 @@ Xbout out_p out_n RFOUT vdd_stage 0 0 balun_output
 Rload RFOUT 0 50
 
 * bias and power-down
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 pa_bias
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 0 pa_bias
 Xpd EN IREF vg_driver vg_ab vg_c bias_return vdd_bias 0 pa_powerdown
 
 * wire loads between the blocks, as in the whole amplifier

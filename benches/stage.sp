@@ -28,7 +28,7 @@ Rload RFOUT 0 50
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD 0 balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD 0 pa_output
 Xbout out_p out_n RFOUT VDD 0 0 balun_output
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD 0 pa_bias
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD 0 0 pa_bias
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD 0 pa_powerdown
 XIso1_p s1_p ring 0 isolbox l=17.68u w=55.4u
 XIso1_n s1_n ring 0 isolbox l=17.68u w=55.4u

@@ -1,5 +1,5 @@
 * PA bias generator
-.subckt pa_bias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring loop_out loop_in bias_return VDD VSS
+.subckt pa_bias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring loop_out loop_in bias_return VDD VSS VSS_out
 
 * mirror IREF onto the PMOS rail
 XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 5 uA a finger, L = 8 um holds the copies within 1 % over Vds
@@ -13,15 +13,18 @@ XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as
 XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
 
 * set the driver and AB gates
+* The AB and C replicas and the C loop sit on VSS_out, the output stage's own ground, because in
+* the package the second harmonic bounces VSS_drv against VSS_out and a replica on VSS_drv rectifies
+* that difference into the segment gates.
 XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 92 uA for 1.65 mA
-XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 258 uA for 3.9 mA, which sets the gain over all-AB mode
+XMreplica_ab vg_ab vg_ab VSS_out VSS_out sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 258 uA for 3.9 mA, which sets the gain over all-AB mode
 
 * hold the C replica drain at the vg_ab level
 * Below threshold the replica current moves about 6 % per 100 mV of drain voltage, so its drain is cascoded
 * to vg_ab (about 1.0 V, the level of the CS drains) instead of sitting at its own gate voltage.
-XMcascode_ref c_cascode c_cascode vg_ab VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of the cascode at equal current
-XMcascode loop_out c_cascode c_replica VSS sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of its reference, so its source copies vg_ab
-XMreplica_c c_replica c_gate VSS VSS sg13_hv_nmos w=330u l=0.45u ng=66 ad=62.7p as=64.2p pd=355.1u ps=365.7u ; 66 C fingers at 8.33 uA, 0.025 uA/um
+XMcascode_ref c_cascode c_cascode vg_ab VSS_out sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of the cascode at equal current
+XMcascode loop_out c_cascode c_replica VSS_out sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; twin of its reference, so its source copies vg_ab
+XMreplica_c c_replica c_gate VSS_out VSS_out sg13_hv_nmos w=330u l=0.45u ng=66 ad=62.7p as=64.2p pd=355.1u ps=365.7u ; 66 C fingers at 8.33 uA, 0.025 uA/um
 
 * close the C loop through a follower
 * The loop leaves the block at loop_out and comes back at loop_in, which the
@@ -29,8 +32,8 @@ XMreplica_c c_replica c_gate VSS VSS sg13_hv_nmos w=330u l=0.45u ng=66 ad=62.7p 
 * loop_out carries the dominant pole. The second pole is the follower's 1/gm with the select switch
 * against the 10 pF of the centre tap, so the follower runs at 100 uA and the dominant pole is
 * set low enough for a phase margin above 60 degrees at every corner in segmented mode.
-XMfollower VDD loop_in c_gate VSS sg13_hv_nmos w=100u l=0.45u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 1 uA/um, near threshold for gm at low Vgs
-XCcompensation loop_out VSS cap_cmim w=37u l=37u ; 2.1 pF, unity gain near 12 MHz at typical
+XMfollower VDD loop_in c_gate VSS_out sg13_hv_nmos w=100u l=0.45u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 1 uA/um, near threshold for gm at low Vgs
+XCcompensation loop_out VSS_out cap_cmim w=37u l=37u ; 2.1 pF, unity gain near 12 MHz at typical
 
 * track the stack's threshold for the cascode gates
 * The replicas run near the stack's peak current density (75 uA/um), so the

@@ -4,8 +4,9 @@
 * from the input. The output balun's secondary returns the load current
 * through VSS_rf, whose pads flank RFOUT, so the load loop closes through its
 * own wires and nothing else on the die. The output stage, the interstage
-* secondaries and the supply decoupling return through VSS_out. The driver,
-* bias and power-down return through VSS_drv. The input balun's primary,
+* secondaries, the supply decoupling and the replicas that bias the output
+* segments return through VSS_out. The driver, the rest of the bias and
+* power-down return through VSS_drv. The input balun's primary,
 * which turns any voltage between its ground and the board into a
 * differential input, has VSS_in to itself at the opposite edge of the die.
 .subckt pa_top RFIN RFOUT VDD VSS_in VSS_drv VSS_out VSS_rf EN MODE IREF
@@ -13,7 +14,7 @@ Xbin RFIN in_p in_n vg_driver VSS_in balun_input
 Xdrv in_p in_n drv_p drv_n VDD VSS_drv bias_return pa_driver
 Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c VDD VSS_out balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD VSS_out pa_output
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD VSS_drv pa_bias
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD VSS_drv VSS_out pa_bias
 Xbout out_p out_n RFOUT VDD VSS_out VSS_rf balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS_drv pa_powerdown
 
