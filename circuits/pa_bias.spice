@@ -4,18 +4,20 @@
 * mirror IREF onto the PMOS rail
 XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 5 uA a finger, L = 8 um holds the copies within 1 % over Vds
 XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
-XMtail c_gate IREF VSS VSS sg13_hv_nmos w=100u l=8u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 100 uA for the follower, whose gm sets the C loop's second pole
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
 XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=55u l=2u ng=11 ad=10.45p as=11.5p pd=59.2u ps=66.5u ; 11 units, 92 uA
 XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=150u l=2u ng=30 ad=29.2p as=29.2p pd=166.2u ps=166.2u ; 30 units, the 31st reaches vg_ab through the cascode reference
 XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
 XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
+XMsource_tail tail_ref mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; 3 units, 25 uA into the follower's tail reference
 
 * set the driver and AB gates
-* The AB and C replicas and the C loop sit on VSS_out, the output stage's own ground, because in
-* the package the second harmonic bounces VSS_drv against VSS_out and a replica on VSS_drv rectifies
-* that difference into the segment gates.
+* The AB and C replicas, the whole C loop and the switches that empty it return through VSS_out, the
+* output stage's own ground. In the package the second harmonic moves VSS_drv against VSS_out by
+* several hundred mV near compression. A C-loop device on VSS_drv turned that into a DC error
+* (the follower's tail through its drain capacitance, the empty switches through the sense node),
+* and the loop pulled vg_c down.
 XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 92 uA for 1.65 mA
 XMreplica_ab vg_ab vg_ab VSS_out VSS_out sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 258 uA for 3.9 mA, which sets the gain over all-AB mode
 
@@ -32,6 +34,8 @@ XMreplica_c c_replica c_gate VSS_out VSS_out sg13_hv_nmos w=330u l=0.45u ng=66 a
 * loop_out carries the dominant pole. The second pole is the follower's 1/gm with the select switch
 * against the 10 pF of the centre tap, so the follower runs at 100 uA and the dominant pole is
 * set low enough for a phase margin above 60 degrees at every corner in segmented mode.
+XMtail_ref tail_ref tail_ref VSS_out VSS_out sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; 5 fingers at 5 uA, a quarter of the tail
+XMtail c_gate tail_ref VSS_out VSS_out sg13_hv_nmos w=100u l=8u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 100 uA for the follower, whose gm sets the C loop's second pole
 XMfollower VDD loop_in c_gate VSS_out sg13_hv_nmos w=100u l=0.45u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 1 uA/um, near threshold for gm at low Vgs
 XCcompensation loop_out VSS_out cap_cmim w=37u l=37u ; 2.1 pF, unity gain near 12 MHz at typical
 
@@ -70,13 +74,13 @@ XMselect_ab vg_c mode_n vg_ab VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.3
 * Without IREF the PMOS diode turns itself off only slowly and loop_out keeps its charge, which holds
 * the follower on into the vg_c clamp. A sense on the IREF pin pulls the mirror gate to VDD and
 * empties the C loop instead, which also gives the power-down state a defined operating point.
-XMsense ref_lost IREF VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; several times the pull-up at the lowest IREF pin voltage
-XMpull_up ref_lost VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long and narrow, about 1 uA
+XMsense ref_lost IREF VSS_out VSS_out sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; several times the pull-up at the lowest IREF pin voltage
+XMpull_up ref_lost VSS_out VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long and narrow, about 1 uA
 XMsense_invert_p ref_held ref_lost VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
-XMsense_invert_n ref_held ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
+XMsense_invert_n ref_held ref_lost VSS_out VSS_out sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static inverter, small
 XMshut mirror ref_held VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; lifts the mirror gate within tens of ns
-XMempty_drain loop_out ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties 2.1 pF within tens of ns
-XMempty_gate c_gate ref_lost VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds c_gate at VSS in all-AB power-down
+XMempty_drain loop_out ref_lost VSS_out VSS_out sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties 2.1 pF within tens of ns
+XMempty_gate c_gate ref_lost VSS_out VSS_out sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds c_gate at VSS_out in all-AB power-down
 XRhold_gb1 VDD gb1 VSS rhigh w=0.5u l=77u ; about 200 kohm, lifts the cascode references to VDD in power-down so the stack's inner nodes have a level, and adds 5 uA to gb1 otherwise
 
 * estimate wire loads
@@ -97,9 +101,10 @@ Cw_track_foot track_foot VSS 2f
 Cw_g2_foot g2_foot VSS 2f
 Cw_c_cascode c_cascode VSS 3f
 Cw_c_replica c_replica VSS 3f
-Cw_c_gate c_gate VSS 3f
+Cw_c_gate c_gate VSS_out 3f
+Cw_tail_ref tail_ref VSS_out 2f
 Cw_mode_n mode_n VSS 2f
-Cw_ref_lost ref_lost VSS 3f
+Cw_ref_lost ref_lost VSS_out 3f
 Cw_ref_held ref_held VSS 3f
 
 .ends pa_bias
