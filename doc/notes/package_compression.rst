@@ -50,15 +50,51 @@ and settling check. The spur tone runs at the compression input that the
 search found, and the post fails when that tone is more than 0.05 dB away
 from the input that ``Sweep`` interpolates.
 
+The C-segment bias in the package
+---------------------------------
+
+The second harmonic of the driver's current moves VSS_drv against VSS_out by
+several hundred mV near compression, because each ground has its own wires.
+Every device of the C-segment bias that sat on VSS_drv while it acted on a
+node referenced to VSS_out turned that difference into a DC error, and the C
+loop answered by pulling vg_c down until the C segment no longer turned on.
+The gain expansion that holds OP1dB was then lost, and the falling bias showed
+as a drift of the output over the record. A scratch copy of the package deck
+at tt, with the bias nodes saved, showed three such paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device in pa_bias
+     - Path
+   * - C replica, AB replica, cascode, follower, compensation capacitor
+     - referenced to VSS_drv, so the bounce sat between the replica's source
+       and the segment's source
+   * - follower's tail (gate on IREF, source on VSS_drv)
+     - its drain capacitance coupled the bounce into c_gate, where the replica
+       below threshold rectified it
+   * - IREF sense and the two switches that empty the loop
+     - the sense node rode up with the bounce and the switch on loop_out drew
+       several times the replica's reference current
+
+The first path alone (commit 7dc6aa4) moved the compression point by about
+0.3 dB but left the drift. With all three moved, the bias holds its
+ideal-supply level and every search record settles. The fix keeps the
+driver's replica and the cascode tracking on VSS_drv and moves the rest of
+the C loop to VSS_out, through a second ground port of pa_bias. The tail is
+now fed from the PMOS mirror (3 units into a diode of 5 fingers, copied 4
+times), so its gate no longer hangs on IREF, which is referenced to VSS_drv.
+The benches with ideal grounds tie both ports to the same node.
+
 Runs
 ----
 
 The ideal-supply figures come from ``signoff sim signoff/mahsplitgate.toml
-sweep --corner tt,ff_cold`` at commit 1579ddc, whose circuit is the same as
-the later commits' with every ground pin at 0. The package figures come from
-``signoff sim signoff/mahsplitgate.toml package --corner tt,ff_cold`` at the
-commit named in each row. OP1dB in the package is the deck's compression
-input plus the reference gain less 1 dB where the post did not run.
+sweep`` at the commit named in the row, with every ground pin at 0. The
+package figures come from ``signoff sim signoff/mahsplitgate.toml package
+--corner tt,ff_cold`` at the commit named in each row. OP1dB in the package is
+the deck's compression input plus the reference gain less 1 dB where the post
+did not run.
 
 .. list-table::
    :header-rows: 1
@@ -83,108 +119,109 @@ input plus the reference gain less 1 dB where the post did not run.
      - ``package``, e10b938
      - 15.28 / 16.40, post stopped: segmented records not settled
      - 12.17 / 14.06
+   * - AB and C replicas, cascode, follower and compensation on VSS_out
+     - ``package``, 7dc6aa4, tt only
+     - 15.58 / not run, post stopped: records from -4 dBm up not settled
+       (0.11 to 0.41 dB over 45 cycles)
+     - 12.15 / not run
+   * - the follower's tail, the IREF sense and the empty switches on VSS_out
+     - ``package``, f39ab25
+     - 16.12 / 17.25, every search record settled (at most 0.008 dB and
+       0.32 % over 45 cycles)
+     - 12.04 / 14.00
 
 With one wire on each ground pad the segmented amplifier compressed 5.6 dB
-(tt) and 9.1 dB (ff_cold) early. A scratch copy of the deck at ff_cold, with
-one group of wires at a time, traced it to the ground wires of the driver and
-of the output stage. The second harmonic of their currents bounces VSS_drv
-and VSS_out apart, and the C segment's replica in pa_bias, which sits on
-VSS_drv below threshold, rectifies that difference. Its loop then pulls the
-C gates down, so the C segment never turns on and the gain expansion that
-holds OP1dB is lost. A second wire on each of those pads lowers the bounce
-and brings the C bias back close to its ideal-supply level.
+(tt) and 9.1 dB (ff_cold) early. A second wire on VSS_drv and VSS_out lowered
+the bounce, and the ground split of the C-segment bias removed its effect on
+the bias.
 
 Figures at the compression point
 --------------------------------
 
-The post of the run at e10b938 stopped at the settling check of the first
-segmented point past compression (-4 dBm at tt, where the output still fell
-0.20 dB over 45 cycles, and -4 dBm at ff_cold, 0.13 dB), so it printed only
-the segmented ringing and idle figures. The rest of this table is read from
-the same run's records with the post's own functions, without the settling
-check. Every all-AB record settled, and neither segmented spur tone did.
+The post of the run at f39ab25 printed every row. The all-AB rows are listed
+for completeness. All-AB mode misses the 14 dBm row at tt (12.04 dBm), as it
+does with an ideal supply, where the model puts it at 13.54 dBm, because its
+reference gain is about 6 dB higher than in segmented mode.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, package at e10b938
+   * - Figure, ``package`` at f39ab25
      - tt, segmented
      - tt, all-AB
      - ff_cold, segmented
      - ff_cold, all-AB
+   * - reference gain at -20 dBm (dB)
+     - 19.50
+     - 25.74
+     - 23.09
+     - 28.82
    * - compression input (dBm)
-     - -3.25
-     - -12.55
-     - -5.70
-     - -13.74
-   * - ideal-supply compression input (dBm)
-     - -1.46
-     - not run
-     - -4.05
-     - not run
-   * - OP1dB in the package, against the ideal sweep (dBm)
-     - 15.28 / 16.78
-     - 12.17
-     - 16.40 / 18.19
-     - 14.06
+     - -2.38
+     - -12.69
+     - -4.84
+     - -13.83
+   * - OP1dB (dBm)
+     - 16.12
+     - 12.04
+     - 17.25
+     - 14.00
+   * - PAE at OP1dB (%)
+     - 21.45
+     - 13.11
+     - 24.79
+     - 17.16
    * - 2.5 GHz on the VDD pin at compression (mV)
-     - 32
-     - 27
-     - 40
-     - 33
+     - 35.5
+     - 26.7
+     - 43.4
+     - 33.2
    * - 2.5 GHz on VSS_out / VSS_rf (mV)
-     - 30 / 104
-     - 27 / 73
-     - 39 / 119
-     - 32 / 91
+     - 32.7 / 115.1
+     - 26.0 / 71.7
+     - 40.6 / 131.4
+     - 32.1 / 90.5
    * - strongest line off the harmonics (dBc)
-     - -58.3 (2.575 GHz)
-     - -78.5
-     - -59.8 (2.575 GHz)
-     - -73.4
+     - -83.2
+     - -71.9
+     - -79.3
+     - -83.3
    * - common-mode / differential ringing
-     - 0.0047 / 2.1e-4
-     - 0.0039 / 1.2e-4
-     - 0.0043 / 1.5e-4
-     - 0.0045 / 1.2e-4
+     - 0.0046 / 2.3e-4
+     - 0.0048 / 1.3e-4
+     - 0.0045 / 2.0e-4
+     - 0.0047 / 1.1e-4
    * - RF left after the supply ramp (mV)
-     - 0.0067
-     - 0.0051
-     - 0.0005
-     - 0.0005
+     - 6.7e-5
+     - 6.4e-5
+     - 5.3e-6
+     - 1.1e-12
    * - supply current after the ramp (mA)
-     - 13.57
-     - 29.55
-     - 14.42
-     - 30.96
+     - 13.61
+     - 29.78
+     - 14.46
+     - 31.23
 
-The ripple on the VDD pin at compression is now 27 to 40 mV, against the
-0.29 to 0.37 V that a shared VSS_out return gave, because the load current no
-longer flows in VSS_out. Every ringing, idle and spur figure meets its row.
-The all-AB OP1dB misses the 14 dBm row at tt, as it would with an ideal
-supply, where the model puts it at 13.54 dBm.
+The strongest line off the harmonics fell from about -59 dBc to -79 dBc and
+below, because the segmented tone no longer drifts. The bench took 24.6
+minutes of CPU time for both corners, about 12 minutes a corner.
 
 Why the package still costs more than 0.5 dB
 --------------------------------------------
 
-The segmented amplifier compresses 1.5 dB (tt) and 1.8 dB (ff_cold) earlier
-in the package than with an ideal supply, against a target of 0.5 dB. The
-search records at tt show two parts. The reference gain is 0.3 dB higher in
-the package (19.53 dB at -20 dBm against 19.23 dB), which moves the 1 dB
-point to a lower output. Near compression the package then gives 0.9 to
-1.0 dB less gain at the same input (19.10 against 19.96 dB at -4 dBm, 18.34
-against 19.33 dB at -3 dBm). At ff_cold the gain falls behind from -16 dBm on
-(24.27 against 25.12 dB at -12 dBm), so the C segment's expansion is still
-short. The segmented tone at compression has not settled within 60 ns and
-carries lines 75 MHz either side of the tone, which points at the C loop
-still being pushed by the ground bounce.
+The segmented amplifier now compresses 0.66 dB (tt) and 0.94 dB (ff_cold)
+earlier in the package than with an ideal supply, against a target of
+0.5 dB. The reference gain at tt is 0.27 dB higher in the package (19.50
+against 19.23 dB), which moves the 1 dB point to a lower output, and the
+gain near compression is lower than on the ideal supply (19.57 against
+19.96 dB at -4 dBm).
 
 What would close it, in order of what to try next:
 
 #. A 2.5 GHz board capacitor at the VDD landing (for example 10 pF with
    0.4 nH of ESL) and a second VDD wire, to take the remaining second
    harmonic off VDD, VSS_out and VSS_drv.
-#. Three wires on VSS_drv, or pa_bias's ground on a pad of its own beside
-   VSS_out, so that the C replica sees the stage's ground.
-#. Longer search records past 0.3 dB of compression (90 ns), so that the
-   segmented points pass the settling check and the post prints both rows.
+#. A third wire on VSS_drv, which would lower the bounce that the driver's
+   own bias and the input balun's ground still see.
+#. Board matching of the RFIN and RFOUT wires, so that the reference gain and
+   the load angle match the ideal-supply benches.
