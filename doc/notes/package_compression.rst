@@ -86,6 +86,35 @@ now fed from the PMOS mirror (3 units into a diode of 5 fingers, copied 4
 times), so its gate no longer hangs on IREF, which is referenced to VSS_drv.
 The benches with ideal grounds tie both ports to the same node.
 
+On ideal supplies the change moves only the bias current, by the 25 uA of
+the tail's reference. The runs at tt on f39ab25, against 7dc6aa4 or 46bbe03,
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Before
+     - f39ab25
+   * - ``loop``, phase margin segmented / all-AB (degrees)
+     - 66.05 / 82.19 (7dc6aa4)
+     - 66.15 / 82.18
+   * - ``enable``, settling (ns)
+     - 472.1 (7dc6aa4)
+     - 442.6
+   * - ``idle``, quiescent current without mismatch (mA)
+     - 13.59 (7dc6aa4)
+     - 13.62
+   * - ``tone``, gain (dB) / supply current (mA)
+     - 19.23 / 16.25 (7dc6aa4)
+     - 19.23 / 16.28
+   * - ``sweep``, OP1dB (dBm) / PAE at OP1dB / at 6 dB back-off (%)
+     - 16.78 / 22.51 / 11.8 (46bbe03)
+     - 16.78 / 22.50 / 11.79
+   * - ``sweep``, bias DC power (mW)
+     - 5.018 (46bbe03)
+     - 5.106
+
 Runs
 ----
 
@@ -106,6 +135,10 @@ did not run.
    * - ideal supply and grounds
      - ``sweep``, 1579ddc
      - 16.78 / 18.19
+     - not run
+   * - ideal supply and grounds, C-segment bias on VSS_out
+     - ``sweep``, f39ab25, tt only
+     - 16.78 / not run
      - not run
    * - VSS_rf beside RFOUT, one wire on every ground pad
      - ``package``, bd9f359, stopped after the segmented search
@@ -212,9 +245,12 @@ Why the package still costs more than 0.5 dB
 The segmented amplifier now compresses 0.66 dB (tt) and 0.94 dB (ff_cold)
 earlier in the package than with an ideal supply, against a target of
 0.5 dB. The reference gain at tt is 0.27 dB higher in the package (19.50
-against 19.23 dB), which moves the 1 dB point to a lower output, and the
-gain near compression is lower than on the ideal supply (19.57 against
-19.96 dB at -4 dBm).
+against 19.23 dB in ``sweep`` at f39ab25), which moves the 1 dB point to a
+lower output. From -8 dBm up the package then gives 0.3 to 0.4 dB less
+output at the same input (13.27 against 13.58 dBm at -8 dBm, 15.57 against
+15.96 dBm at -4 dBm, 16.24 against 16.64 dBm at -2 dBm). Both parts come
+from the mounting and no longer from the bias, whose C gate now holds its
+ideal-supply level.
 
 What would close it, in order of what to try next:
 
