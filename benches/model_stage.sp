@@ -33,11 +33,11 @@ Xbis drv_p drv_n ab_p ab_n c_p c_n vg_ab vg_c vdd_interstage 0 balun_interstage
 Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring vdd_stage 0 pa_output
 XIso2_p s2_p ring 0 isolbox l=17.68u w=38.8u
 XIso2_n s2_n ring 0 isolbox l=17.68u w=38.8u
-Xbout out_p out_n RFOUT vdd_stage 0 balun_output
+Xbout out_p out_n RFOUT vdd_stage 0 0 balun_output
 Rload RFOUT 0 50
 
 * bias and power-down
-Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 pa_bias
+Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return vdd_bias 0 0 pa_bias
 Xpd EN IREF vg_driver vg_ab vg_c bias_return vdd_bias 0 pa_powerdown
 
 * wire loads between the blocks, as in the whole amplifier
