@@ -19,11 +19,13 @@ Operation
 ---------
 
 You supply 3.0 to 3.6 V on VDD and sink a 50 uA reference into IREF. EN and
-MODE are static pins at 0 V or VDD. Give each of the three ground pins its own
-bond wire to the board ground, and return the RF source and load to the board
-ground, not to one of the pins. A shared ground wire closes a loop from the
-output balun's return to the input balun's reference, which oscillates near
-2.4 GHz in all-AB mode (see the note on package oscillation).
+MODE are static pins at 0 V or VDD. Give each of the four ground pins its own
+bond wires to the board ground, as the section on mounting the die lists, and
+return the RF source and load to the board ground, not to one of the pins.
+The output balun's secondary returns the load current through VSS_rf beside
+RFOUT, so no other block's ground carries it. A shared ground wire closes a
+loop from the output balun's return to the input balun's reference, which
+oscillates near 2.4 GHz in all-AB mode (see the note on package oscillation).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -45,11 +47,15 @@ output balun's return to the input balun's reference, which oscillates near
      - input balun's primary
    * - VSS_drv
      - ground
-     - driver, bias generator and power-down
+     - driver, the driver's bias, the cascode references and power-down
    * - VSS_out
      - ground
-     - interstage secondaries, output stage, its wells, output balun and the
-       damped supply decoupling
+     - interstage secondaries, output stage, its wells, the bias of the two
+       segments, the output balun's centre-tap decoupling and the damped
+       supply decoupling
+   * - VSS_rf
+     - ground
+     - output balun's secondary, the return of the load current
    * - EN
      - static input
      - VDD: amplifier on; 0 V: off, IREF steered to VSS, gate bias at VSS

@@ -18,10 +18,11 @@ RFIN 50R ──┤ Q=10 ├── in_p/n ── CS + CG ── drv_p/n ──┤
                                  gb1, gb2, ring: threshold-tracking cascode references ──► pa_output
 ```
 
-The IP has three ground pins: VSS_in for the input balun, VSS_drv for the
-driver, bias and power-down, and VSS_out for the output side. Each needs its
-own bond wire, because a shared ground wire closes a loop from the output back
-to the input.
+The IP has four ground pins: VSS_in for the input balun, VSS_drv for the
+driver, its bias and power-down, VSS_out for the output stage and the bias of
+its segments, and VSS_rf, which returns the load current from the output
+balun's secondary beside RFOUT. Each needs its own bond wires, because a
+shared ground wire closes a loop from the output back to the input.
 
 ## Results
 
