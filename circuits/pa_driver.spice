@@ -8,24 +8,28 @@ XMcs_p sd_p in_p VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p p
 XMcs_n sd_n in_n VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
 * common-gate pair in isolated p-wells tied to source
-* Each gate has its own capacitor, so it follows a third of its drain swing
-* and the device keeps under 3.1 V from drain to source at 3.6 V.
-* 288u/72f: twice the CS width keeps its Vgs low, so the CS keeps headroom
-XMcg_p out_p gcg_p sd_p sd_p sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
-XMcg_n out_n gcg_n sd_n sd_n sg13_hv_nmos w=288u l=0.45u ng=72 ad=54.72p as=55.92p pd=315.4u ps=324u
-XIso_p sd_p ring VSS isolbox l=10u w=42u
-XIso_n sd_n ring VSS isolbox l=10u w=42u
+* Each gate has its own capacitor, so it follows part of its drain swing
+* and the device keeps under 3.4 V from drain to source at 3.6 V.
+* 200u/50f: at 288u its source node (well, junctions, Cgs) took about a tenth
+* of the CS current at ss_hot, and the smaller well takes less
+XMcg_p out_p gcg_p sd_p sd_p sg13_hv_nmos w=200u l=0.45u ng=50 ad=38p as=39.2p pd=219u ps=227.6u
+XMcg_n out_n gcg_n sd_n sd_n sg13_hv_nmos w=200u l=0.45u ng=50 ad=38p as=39.2p pd=219u ps=227.6u
+XIso_p sd_p ring VSS isolbox l=10u w=29u
+XIso_n sd_n ring VSS isolbox l=10u w=29u
 
 * cross-coupled neutralization of the CS Cgd
 XCn_p in_p sd_n cap_cmim w=4.9u l=4.9u
 XCn_n in_n sd_p cap_cmim w=4.9u l=4.9u
 
 * bias ladder, switched off with EN through bias_return
-* ring 0.9, cascode gate 0.7 of VDD
-* 5.1 kohm in all, about 1.1 kohm Thevenin at the gate for 0.65 mA
+* ring 0.9, cascode gate 0.8 of VDD
+* The gate sits at 0.8 rather than 0.7 of VDD, because the CS fell to 0.35 V
+* of Vds at the current peak while the CG kept 0.85 V, and the higher gate
+* also lowers the CG's peak drain-gate and drain-source voltages.
+* 5.1 kohm in all, about 0.8 kohm Thevenin at the gate for 0.65 mA
 XRl0 VDD ring VSS rppd w=2u l=3.6u
-XRl1 ring gcg VSS rppd w=2u l=7.5u
-XRl2 gcg bias_return VSS rppd w=2u l=27.1u
+XRl1 ring gcg VSS rppd w=2u l=4.05u
+XRl2 gcg bias_return VSS rppd w=2u l=30.55u
 XCg gcg VSS cap_cmim w=30u l=30u
 XRf_p gcg gcg_p VSS rppd w=2u l=8u
 XRf_n gcg gcg_n VSS rppd w=2u l=8u
