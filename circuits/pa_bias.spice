@@ -7,14 +7,14 @@ XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u
 XMtail c_gate IREF VSS VSS sg13_hv_nmos w=100u l=8u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; 100 uA for the follower, whose gm sets the C loop's second pole
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
 XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=55u l=2u ng=11 ad=10.45p as=11.5p pd=59.2u ps=66.5u ; 11 units, 92 uA
-XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=90u l=2u ng=18 ad=17.5p as=17.5p pd=99.72u ps=99.72u ; 18 units, the 19th reaches vg_ab through the cascode reference; 30 gave ss_hot 1 dB more gain at -20 dBm but the same output at -2 dBm, so compression came 1 dB early
+XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=100u l=2u ng=20 ad=19.5p as=19.5p pd=110.8u ps=110.8u ; 20 units, the 21st reaches vg_ab through the cascode reference; 30 gave ss_hot 1.6 dB more gain at -20 dBm but the same output at -2 dBm, so compression came early, and 18 left S21 under 16 dB at ss_hot
 XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
 XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
 
 * set the driver and AB gates
 XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 92 uA for 1.65 mA
-XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 158 uA for 2.4 mA, which sets the gain over all-AB mode
+XMreplica_ab vg_ab vg_ab VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 175 uA for 2.6 mA, which sets the gain over all-AB mode
 
 * hold the C replica drain at the vg_ab level
 * Below threshold the replica current moves about 6 % per 100 mV of drain voltage, so its drain is cascoded
