@@ -27,4 +27,5 @@ mahsplitgate
    notes/powerdown_stack
    notes/model_timestep
    notes/ring_ramp
+   notes/driver_compression
    crossed_corners
