@@ -30,4 +30,5 @@ mahsplitgate
    notes/balun_q
    notes/stage_efficiency
    notes/gain_spread
+   notes/driver_compression
    crossed_corners
