@@ -114,12 +114,12 @@ XCtv VDD VSS cap_cmim w=82u l=82u
 
 * output balun windings, about 170 ohm differential at the drains to 50 ohm
 .subckt windings_output out_p out_n rfout VDD VSS
-Lpa out_p pa_r 1.48n
-Rpa pa_r VDD 4.02
-Lpa_dc pa_r VDD 2.96n
-Lpb VDD pb_r 1.48n
-Rpb pb_r out_n 4.02
-Lpb_dc pb_r out_n 2.96n
+Lpa out_p pa_r 1.76n
+Rpa pa_r VDD 4.78
+Lpa_dc pa_r VDD 3.52n
+Lpb VDD pb_r 1.76n
+Rpb pb_r out_n 4.78
+Lpb_dc pb_r out_n 3.52n
 Lsec rfout sec_r 1.8n
 Rsec sec_r VSS 2.85
 Lsec_dc sec_r VSS 3.6n
@@ -136,8 +136,8 @@ Xw out_p out_n rfout VDD VSS windings_output
 
 * primary tuning from each drain to VDD, because a capacitor across the
 * drains would see twice the drain swing
-XCpri_p out_p VDD cap_cmim w=21u l=21u
-XCpri_n out_n VDD cap_cmim w=21u l=21u
+XCpri_p out_p VDD cap_cmim w=18u l=18u
+XCpri_n out_n VDD cap_cmim w=18u l=18u
 XCsec rfout VSS cap_cmim w=32u l=32u
 
 * centre-tap decoupling
