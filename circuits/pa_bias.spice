@@ -43,7 +43,7 @@ XRtrack_foot track_foot bias_return VSS rppd w=2u l=18u ; 2.3 kohm
 * the decoupled gb1. With the nwell on a node between the two, the operating
 * point of the stage bench did not converge at tt.
 XMshift shift_drain shift_drain gb1 gb1 sg13_hv_pmos w=160u l=0.45u ng=16 ad=27.2p as=32.6p pd=174.8u ps=208.2u ; 100 uA from the mirror at 0.6 uA/um, in its own nwell
-XRshift shift_drain track VSS rppd w=2u l=23.5u ; 3.1 kohm, 0.32 V for the body effect of CG1 on the substrate and its 110 uA/um peak
+XRshift shift_drain track VSS rppd w=2u l=35u ; 4.6 kohm, 0.47 V for the body effect of CG1 on the substrate and its 110 uA/um peak, and a higher CS drain at the ss_hot peak
 * gb2: the tracking level, a second replica and a share of VDD from the feed
 XRg2_feed VDD gb2 VDD rppd w=2u l=19u ; 2.5 kohm
 XMreplica_g2 gb2 gb2 g2_foot VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 90 uA/um at typical, so gb2 nears VDD at 3.0 V
