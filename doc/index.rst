@@ -28,4 +28,5 @@ mahsplitgate
    notes/model_timestep
    notes/ring_ramp
    notes/stage_efficiency
+   notes/output_load
    crossed_corners
