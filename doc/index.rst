@@ -31,4 +31,5 @@ mahsplitgate
    notes/stage_efficiency
    notes/gain_spread
    notes/driver_compression
+   notes/output_load
    crossed_corners
