@@ -239,7 +239,9 @@ output stage's own and did not move. PAE at compression at tt now meets its
 
 ``balun`` at tt reads Q = 10.00 on the new primary, 9.99 and 10.00 on the
 secondaries, and the interstage's least loss stays at 1.237 dB. ``loop``
-(66.0 and 82.1 degrees) and ``enable`` (460 ns, 0.2 nA off) hold at tt.
+(66.0 and 82.1 degrees), ``enable`` (460 ns, 0.2 nA off) and ``idle``
+(10.73 to 11.44 mA over 20 samples, against 13.2 to 14.0 mA before) hold
+at tt.
 ``modes``, ``balance`` and ``kick`` were not run on this circuit, and must
 be before it is merged, because the AB mirror also sets the gain over
 all-AB mode and the AB segment's match.
