@@ -240,7 +240,7 @@ output stage's own and did not move. PAE at compression at tt now meets its
 ``balun`` at tt reads Q = 10.00 on the new primary, 9.99 and 10.00 on the
 secondaries, and the interstage's least loss stays at 1.237 dB. ``loop``
 (66.0 and 82.1 degrees), ``enable`` (460 ns, 0.2 nA off) and ``idle``
-(10.73 to 11.44 mA over 20 samples, against 13.2 to 14.0 mA before) hold
+(10.73 to 11.44 mA over 20 samples, against 13.21 to 13.99 mA in the sign-off run on c1e7ec6) hold
 at tt.
 ``modes``, ``balance`` and ``kick`` were not run on this circuit, and must
 be before it is merged, because the AB mirror also sets the gain over
