@@ -35,8 +35,8 @@ XCnc_n c_n s1_p cap_cmim w=8u l=8u
 * 2.4 pF holds CG1's gate to 0.2 V of swing
 XCg1_p g1_p VSS cap_cmim w=40u l=40u
 XCg1_n g1_n VSS cap_cmim w=40u l=40u
-* 1.84 pF holds CG2's gate steadier than 1.35 pF did, so s2 stays higher at
-* the current peak and the CS and CG1 pair leaves triode later at ss_hot.
+* 1.84 pF holds CG2's gate steadier than 1.35 pF did, so s2 swings less and
+* less of the CS current is lost in its capacitance.
 * 2.4 pF gave more output but cut the least mu near 3 GHz under 1.05 at tt.
 * It returns to VDD because the gate peaks above 3.6 V at a 3.6 V supply.
 XCg2_p g2_p VDD cap_cmim w=35u l=35u
