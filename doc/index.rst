@@ -32,4 +32,7 @@ mahsplitgate
    notes/gain_spread
    notes/driver_compression
    notes/output_load
+   notes/package_compression
+   notes/all_ab_operating_point
+   notes/signoff_on_q10_baluns
    crossed_corners
