@@ -7,7 +7,9 @@ the input balun, amplified by a neutralized class-AB cascode driver, and passed
 through the interstage balun to the output stage. Each common-source device of
 the output stage is split into a 150 um segment biased class AB and a 300 um
 segment biased just below threshold (class C), under two stacked common-gate
-devices in isolated p-wells. The output balun combines both sides into 50 ohm.
+devices. The lower one sits on the substrate, because its drain stays under
+3.6 V, and the upper one in an isolated p-well. The output balun combines both
+sides into 50 ohm.
 
 At low drive only the AB segment conducts, so the quiescent current and the
 back-off dissipation are set by the small segment. Near the peaks the C segment

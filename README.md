@@ -4,7 +4,7 @@ mahsplitgate is a 2.5 GHz differential power-amplifier stage in IHP SG13G2 for
 the transmitter of an OFDM transceiver. It holds efficiency in output back-off
 by segmented bias: each common-source device of the output stage is split into
 a one-third segment biased class AB and a two-thirds segment biased class C,
-under two stacked common-gate devices in isolated p-wells. A neutralized
+under two stacked common-gate devices, the upper one in an isolated p-well. A neutralized
 class-AB cascode driver feeds the output stage through an interstage balun with
 one secondary for each segment. Everything between the baluns is transistors,
 resistors and capacitors of the PDK, simulated in ngspice.
@@ -13,7 +13,7 @@ resistors and capacitors of the PDK, simulated in ngspice.
             input balun        pa_driver          interstage balun          pa_output                   output balun
 RFIN 50R ──┤ Q=10 ├── in_p/n ── CS + CG ── drv_p/n ──┤ Q=10 ├─┬─ ab_p/n ── AB 150u ─┐                   ┌─┤ Q=10 ├── RFOUT 50R
              tap vg_driver      neutralized          two      └─ c_p/n  ── C  300u ─┴── CG1 ── CG2 ── out_p/n   tap at VDD
-                 ▲                                   secondaries, taps vg_ab, vg_c     (isolated p-wells)
+                 ▲                                   secondaries, taps vg_ab, vg_c   (CG2 in an isolated p-well)
                  └────────────── pa_bias (replica mirrors, MODE) ◄── pa_powerdown (EN) ◄── IREF 50 uA
                                  gb1, gb2, ring: threshold-tracking cascode references ──► pa_output
 ```
