@@ -39,6 +39,7 @@ while mode >= 0
   alterparam ramp = 0
   alterparam tone = 0
   reset
+  option method=gear
   save v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
   tran 5p 65n 0 10p
   wrdata package_kick_{$&mode}.txt v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
@@ -47,6 +48,7 @@ while mode >= 0
   alterparam kicks = 0
   alterparam ramp = 1
   reset
+  option method=gear
   save i(Vsupply) v(VDD) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
   tran 20p 600n 0 20p
   wrdata package_idle_{$&mode}.txt i(Vsupply) v(VDD) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
@@ -65,7 +67,11 @@ while mode >= 0
   let searching = 1
   while searching > 0
     alterparam pin_dbm = $&pin
+    * Trapezoidal integration for the tones: with gear the segmented point at
+    * -8 dBm stopped at ss_hot with a time step too small at the driver's well
+    * diode, and trap ran it through.
     reset
+    option method=trap
     save v(source) v(rfout_board) i(Vsupply) v(VDD) v(fund_sin) v(fund_cos)
     tran 5p 60n 0 5p
     wrdata package_search_{$&mode}_{$&pin}.txt v(source) v(rfout_board) i(Vsupply) v(VDD)
@@ -110,6 +116,7 @@ while mode >= 0
     echo "search: compression input $&compression_pin dBm"
     alterparam pin_dbm = $&compression_pin
     reset
+    option method=trap
     save v(source) v(RFIN) v(rfout_board) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(VSS_rf)
     tran 5p 60n 0 10p
     wrdata package_tone_{$&mode}.txt v(source) v(RFIN) v(rfout_board) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(VSS_rf)
