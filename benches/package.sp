@@ -11,6 +11,8 @@ Bfund_cos fund_cos 0 v=v(rfout_board)*cos(2*pi*2.5e9*time)
 
 .option num_threads=1 method=gear reltol=1e-4
 
+.csparam supply_level={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -18,6 +20,16 @@ option numdgt=7
 
 * keep the search state where every plot sees it
 setplot const
+
+* pick the integration of the tones by supply
+* Gear stopped at ss_hot (3.0 V, 85 C) on the segmented tone at -8 dBm, and
+* trap at tt on the tone at -5 dBm, both with a time step too small at the
+* driver's well diode. Each method runs every tone at the corners where it is
+* used here: trap at a 3.0 V supply, gear above it.
+let trap_tones = 0
+if supply_level < 3.15
+  let trap_tones = 1
+end
 let mode = 1
 let pin = -20
 let step = 4
@@ -67,11 +79,12 @@ while mode >= 0
   let searching = 1
   while searching > 0
     alterparam pin_dbm = $&pin
-    * Trapezoidal integration for the tones: with gear the segmented point at
-    * -8 dBm stopped at ss_hot with a time step too small at the driver's well
-    * diode, and trap ran it through.
     reset
-    option method=trap
+    if trap_tones = 1
+      option method=trap
+    else
+      option method=gear
+    end
     save v(source) v(rfout_board) i(Vsupply) v(VDD) v(fund_sin) v(fund_cos)
     tran 5p 60n 0 5p
     wrdata package_search_{$&mode}_{$&pin}.txt v(source) v(rfout_board) i(Vsupply) v(VDD)
@@ -116,7 +129,11 @@ while mode >= 0
     echo "search: compression input $&compression_pin dBm"
     alterparam pin_dbm = $&compression_pin
     reset
-    option method=trap
+    if trap_tones = 1
+      option method=trap
+    else
+      option method=gear
+    end
     save v(source) v(RFIN) v(rfout_board) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(VSS_rf)
     tran 5p 60n 0 10p
     wrdata package_tone_{$&mode}.txt v(source) v(RFIN) v(rfout_board) i(Vsupply) v(VDD) v(VSS_in) v(VSS_drv) v(VSS_out) v(VSS_rf)

@@ -35,4 +35,5 @@ mahsplitgate
    notes/package_compression
    notes/all_ab_operating_point
    notes/signoff_on_q10_baluns
+   notes/package_timestep
    crossed_corners

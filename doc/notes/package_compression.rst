@@ -261,3 +261,45 @@ What would close it, in order of what to try next:
    own bias and the input balun's ground still see.
 #. Board matching of the RFIN and RFOUT wires, so that the reference gain and
    the load angle match the ideal-supply benches.
+
+Compression in the package on the revised amplifier
+---------------------------------------------------
+
+On the merged amplifier (the output stage of the note on stage efficiency,
+the driver of the note on driver compression, the segments' bias on VSS_out)
+the package bench ran at every corner with the integration of the note on
+the package time step. The ideal-supply figures come from the ``sweep`` bench
+of the sign-off run of 7aca420.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB in the package, segmented
+     - Ideal supplies
+     - Cost of the package
+     - OP1dB in the package, all AB
+   * - tt
+     - 16.10 dBm
+     - 16.78 dBm
+     - 0.68 dB
+     - 14.19 dBm
+   * - ss_hot
+     - 14.04 dBm
+     - 14.28 dBm
+     - 0.24 dB
+     - 10.66 dBm
+   * - ss_cold
+     - 15.16 dBm
+     - 15.82 dBm
+     - 0.66 dB
+     - 13.61 dBm
+   * - ff_cold
+     - 17.19 dBm
+     - 18.14 dBm
+     - 0.95 dB
+     - 16.23 dBm
+
+The segmented row of 14 dBm holds at every corner, by 0.04 dB at ss_hot. The
+plan's 0.5 dB is missed at tt, ss_cold and ff_cold. The all-AB row of 14 dBm
+is missed at ss_hot and ss_cold and stays in ``signoff/pending``.

@@ -118,8 +118,23 @@ Area of the drawn output stage: 43040 um2.
 
 The package bench's rows are blank above because that run stopped at ss_hot
 (a time step too small during a tone at -8 dBm). Its tones now integrate with
-the trapezoidal method, and its figures after that change are listed below the
-CI time.
+trap at a 3.0 V supply and with gear above it (doc/notes/package_timestep.rst),
+and the figures of that bench, from `signoff sim signoff/mahsplitgate.toml package --corner tt,ss_hot,ss_cold,ff_cold` with the bench of the commit that writes this table, are:
+
+| figure | meaning | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| package.op1db_segmented_dbm | OP1dB in the package, segmented | dBm | 16.1 | 14.04 | 15.16 | 17.19 |
+| package.op1db_all_ab_dbm | OP1dB in the package, all AB | dBm | 14.19 | 10.66 | 13.61 | 16.23 |
+| package.pae_p1db_segmented_pct | PAE at that OP1dB, segmented | % | 25.23 | 19.41 | 25.64 | 28.31 |
+| package.spur_segmented_dbc | strongest spur, segmented | dBc | -83.48 | -86.6 | -84.94 | -83.04 |
+| package.spur_all_ab_dbc | strongest spur, all AB | dBc | -71.3 | -83.65 | -79.14 | -80.82 |
+| package.cm_ring_segmented | common-mode ringing, segmented |  | 0.004138 | 0.005356 | 0.005771 | 0.005446 |
+| package.cm_ring_all_ab | common-mode ringing, all AB |  | 0.003911 | 0.005299 | 0.005649 | 0.003908 |
+| package.dm_ring_segmented | differential ringing, segmented |  | 0.0002269 | 0.0002529 | 0.0002173 | 0.0001964 |
+| package.dm_ring_all_ab | differential ringing, all AB |  | 0.000133 | 0.0001612 | 0.0001266 | 0.0001143 |
+| package.rf_residual_segmented_mv | RF left after the ramp, segmented | mV | 0.004352 | 0.002947 | 0.005581 | 0.0008088 |
+| package.rf_residual_all_ab_mv | RF left after the ramp, all AB | mV | 0.004607 | 0.0003763 | 0.0001706 | 0.0008779 |
+| package.vdd_ripple_segmented_mv | 2.5 GHz on the VDD pin at compression, segmented | mV | 38.89 | 28.16 | 35.25 | 47.05 |
 
 CI time: `.ci/run` on a clean clone of 7aca420 with an empty HOME took
 42 min 39 s on 8 cores, with a fresh-clone `make sweep` running beside it for
