@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export KLAYOUT_PATH
 
-.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record clean gds extract layout-plot
+.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record modes-corners modes-record clean gds extract layout-plot
 
 all: check
 
@@ -84,6 +84,25 @@ model-corners: setup
 
 model-record: setup
 	$(PYTHON) scripts/model_corners.py $(MODEL_RUNS) doc/model_corners.rst
+
+# the modes bench at the other corners, outside CI, then the segmentation note
+# The corners get their own folder, so that a modes run at tt is kept for the
+# note. The commit is taken before the run, because signoff empties the folder.
+MODES_CORNERS := ss_hot,ss_cold,ff_cold
+MODES_JOBS ?= 3
+MODES_OUT := build/signoff/mahsplitgate.modes_corners
+modes-corners: setup extract
+	mkdir -p build
+	commit=$$(git describe --always --dirty --abbrev=7) ; \
+	  signoff sim -j $(MODES_JOBS) --samples 0 --out $(MODES_OUT) $(CONFIG) modes --corner $(MODES_CORNERS) \
+	    > build/modes_corners.log 2>&1 ; \
+	  status=$$? ; mkdir -p $(MODES_OUT) ; echo $$commit > $(MODES_OUT)/commit ; \
+	  grep -v vmax build/modes_corners.log | tail -n 12 ; exit $$status
+
+modes-record: setup
+	$(PYTHON) scripts/modes_corners.py build/signoff/mahsplitgate/spec/modes \
+	  build/signoff/mahsplitgate.sim.modes/spec/modes $(MODES_OUT)/spec/modes \
+	  doc/notes/segmentation_benefit.rst
 
 pending:
 	@cat signoff/pending

@@ -13,6 +13,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
+* output, supply and the currents of the loss budget
+set kept = ( v(RFOUT) i(Vsupply)
++ @n.xdut.xout.xmab_p.nsg13_hv_nmos[ids] @n.xdut.xout.xmab_n.nsg13_hv_nmos[ids]
++ @n.xdut.xout.xmc_p.nsg13_hv_nmos[ids] @n.xdut.xout.xmc_n.nsg13_hv_nmos[ids]
++ @n.xdut.xout.xmg1_p.nsg13_hv_nmos[ids] @n.xdut.xout.xmg1_n.nsg13_hv_nmos[ids]
++ @n.xdut.xout.xmg2_p.nsg13_hv_nmos[ids] @n.xdut.xout.xmg2_n.nsg13_hv_nmos[ids]
++ @n.xdut.xdrv.xmcs_p.nsg13_hv_nmos[ids] @n.xdut.xdrv.xmcs_n.nsg13_hv_nmos[ids]
++ i(l.xdut.xbout.xw.lpa) i(l.xdut.xbout.xw.lpb)
++ @r.xdut.xbout.xcpri_p.r1[i] @r.xdut.xbout.xcpri_n.r1[i]
++ v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) )
+
 * Every control vector is made here, before the first analysis, because a
 * vector made later lives in that analysis's plot and is lost with it.
 let state = 1
@@ -44,9 +55,9 @@ while state >= 0
   while pin <= 10
     alterparam pin_dbm = $&pin
     reset
-    save v(RFOUT) i(Vsupply)
+    save $kept
     tran 5p 60n 0 5p
-    wrdata modes_{$&state}_{$&pin}.txt v(RFOUT) i(Vsupply)
+    wrdata modes_{$&state}_{$&pin}.txt $kept
     meas tran vpp pp v(RFOUT) from=56n to=60n
     let pout = 20*log10(vpp/2/sqrt(1e-3*100))
     let gain = pout - pin
@@ -96,9 +107,9 @@ while state >= 0
       end
       alterparam pin_dbm = $&pin
       reset
-      save v(RFOUT) i(Vsupply)
+      save $kept
       tran 5p 60n 0 5p
-      wrdata modes_{$&state}_{$&pin}.txt v(RFOUT) i(Vsupply)
+      wrdata modes_{$&state}_{$&pin}.txt $kept
       meas tran vpp pp v(RFOUT) from=56n to=60n
       let pout = 20*log10(vpp/2/sqrt(1e-3*100))
     end

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from mahsplitgate import MeasurementError
+from mahsplitgate import MeasurementError, benches
 from mahsplitgate.stress import Device, flatten, save_line, save_vectors, worst_pair
 from mahsplitgate.waveform import read_table
 
@@ -236,3 +236,34 @@ def test_no_moving_pair_raises():
     assert worst_pair(devices, table)[1] == "xdecap"
     with pytest.raises(MeasurementError, match="no terminal pair moves"):
         worst_pair(devices, table, min_swing=0.1)
+
+
+# s1 peak and C gate trough
+
+def halves(high, low):
+    """s1_p peaks at `high` and s1_n at `low`, c_p dips to -`high` and c_n to -`low`, in antiphase."""
+    t = np.linspace(0.0, 4 / FREQ, 801)
+    swing = np.sin(2 * math.pi * FREQ * t)
+    return {"time": t,
+            "v(xdut.s1_p)": 1.0 + (high - 1.0) * swing, "v(xdut.s1_n)": 1.0 - (low - 1.0) * swing,
+            "v(xdut.c_p)": 0.5 - (high + 0.5) * swing, "v(xdut.c_n)": 0.5 + (low + 0.5) * swing}
+
+
+@pytest.mark.parametrize("high, low, node", [(2.6, 2.2, "p"), (2.2, 2.6, "n")], ids=["p-higher", "n-higher"])
+def test_s1_peak_and_c_trough_take_the_worse_half(high, low, node):
+    table = halves(high, low)
+    peak, where = benches.extreme(table, ("xdut.s1_p", "xdut.s1_n"), highest=True)
+    print(f"s1 peak {peak:.4f} V on {where}")
+    assert peak == pytest.approx(2.6, abs=1e-3)
+    assert where == f"xdut.s1_{node}"
+    trough, where = benches.extreme(table, ("xdut.c_p", "xdut.c_n"), highest=False)
+    print(f"C gate trough {trough:.4f} V on {where}")
+    assert trough == pytest.approx(-2.6, abs=1e-3)
+    assert where == f"xdut.c_{node}"
+
+
+def test_s1_peak_without_its_node_fails():
+    table = halves(2.6, 2.2)
+    del table["v(xdut.s1_n)"]
+    with pytest.raises(MeasurementError, match=r"xdut\.s1_n"):
+        benches.extreme(table, ("xdut.s1_p", "xdut.s1_n"), highest=True)

@@ -214,12 +214,16 @@ DRIVER_DEVICE = "@n.xdut.xdrv.xmcs_{side}.nsg13_hv_nmos[ids]"
 BALUN_WINDING = {"p": "i(l.xdut.xbout.xw.lpa)", "n": "i(l.xdut.xbout.xw.lpb)"}
 BALUN_CAPACITOR = "@r.xdut.xbout.xcpri_{side}.r1[i]"
 SIDES = ("p", "n")
-BUDGET_VECTORS = (
+LOSS_BUDGET_VECTORS = (
     *(STAGE_DEVICE.format(device=device, side=side) for device in ("ab", "c", "g1", "g2") for side in SIDES),
     *(DRIVER_DEVICE.format(side=side) for side in SIDES),
     *BALUN_WINDING.values(),
     *(BALUN_CAPACITOR.format(side=side) for side in SIDES),
-    *(f"v(xdut.{node}_{side})" for node in ("out", "s1", "s2", "ab", "c") for side in SIDES),
+    *(f"v(xdut.{node}_{side})" for node in ("out", "s1", "s2") for side in SIDES),
+)
+BUDGET_VECTORS = (
+    *LOSS_BUDGET_VECTORS,
+    *(f"v(xdut.{node}_{side})" for node in ("ab", "c") for side in SIDES),
 )
 
 
@@ -339,7 +343,10 @@ def budget_at(tables, pin_dbm, vdd):
     if upper == lower:
         return low
     high = loss_budget(tables[pins[upper]], vdd)
-    fraction = (pin_dbm - pins[lower]) / (pins[upper] - pins[lower])
+    return interpolate(low, high, (pin_dbm - pins[lower]) / (pins[upper] - pins[lower]))
+
+
+def interpolate(low, high, fraction):
     return {name: low[name] + fraction * (high[name] - low[name]) for name in low}
 
 
@@ -357,15 +364,54 @@ def stage(folder):
 # mode comparison
 
 ALL_AB_DEPTH_DB = 10.0
+BACKOFF_DB = 6.0
+DC_PARTS = ("total", "stage", "driver", "bias")
+
+
+def c_share_pct(table):
+    """Fundamental channel current of the C segment over that of both CS segments, in percent."""
+    def half(device):
+        return 0.5 * phasor(table, channel(table, device, "p") - channel(table, device, "n"))
+
+    segment_c = half("c")
+    segments = half("ab") + segment_c
+    if abs(segments) == 0:
+        raise MeasurementError("no fundamental current in the CS segments")
+    return 100.0 * abs(segment_c) / abs(segments)
+
+
+def mode_point(table, vdd):
+    """DC power by block, in mW, and the C segment's share of one tone point."""
+    missing = [name for name in LOSS_BUDGET_VECTORS if name not in table]
+    if missing:
+        raise MeasurementError(f"the point lacks {', '.join(missing)}")
+    budget = loss_budget(table, vdd)
+    figures = {part: budget[f"pdc_{part}_mw"] for part in DC_PARTS}
+    figures["c_share_pct"] = c_share_pct(table)
+    return figures
+
+
+def mode_point_at(curve, tables, pout_dbm, vdd):
+    """mode_point interpolated in output power between the two points around pout_dbm."""
+    crossing = np.flatnonzero((curve.pout[:-1] <= pout_dbm) & (curve.pout[1:] > pout_dbm))
+    if crossing.size == 0:
+        raise MeasurementError(f"no two points around {pout_dbm:.2f} dBm output "
+                               f"({curve.pout.min():.2f} to {curve.pout.max():.2f} dBm)")
+    lower = int(crossing[0])
+    pins = curve.pin[lower], curve.pin[lower + 1]
+    print(f"between {pins[0]:g} and {pins[1]:g} dBm input", flush=True)
+    low, high = (mode_point(tables[pin], vdd) for pin in pins)
+    fraction = (pout_dbm - curve.pout[lower]) / (curve.pout[lower + 1] - curve.pout[lower])
+    return interpolate(low, high, fraction)
 
 
 def modes(folder):
     vdd = supply_volts()
-    segmented, _ = read_sweep(folder, "modes_1", vdd)
-    all_ab, _ = read_sweep(folder, "modes_0", vdd)
+    segmented, segmented_tables = read_sweep(folder, "modes_1", vdd)
+    all_ab, all_ab_tables = read_sweep(folder, "modes_0", vdd)
 
     # The benefit goes first, so that a figure failing below leaves it printed.
-    emit("pae_backoff_gain_pts", sweep.mode_benefit(segmented, all_ab))
+    emit("pae_backoff_gain_pts", sweep.mode_benefit(segmented, all_ab, BACKOFF_DB))
     for label, curve in (("segmented", segmented), ("all_ab", all_ab)):
         emit(f"op1db_{label}_dbm", curve.op1db())
         emit(f"pae_backoff_{label}_pct", curve.pae_backoff())
@@ -377,6 +423,19 @@ def modes(folder):
         raise MeasurementError(f"the all-AB sweep starts {depth:.2f} dB under its own OP1dB, "
                                f"{ALL_AB_DEPTH_DB:g} dB are needed")
 
+    # split DC power and segment current at the comparison point
+    pout = segmented.op1db() - BACKOFF_DB
+    totals = {}
+    for label, curve, tables in (("segmented", segmented, segmented_tables),
+                                 ("all_ab", all_ab, all_ab_tables)):
+        print(f"{label}: budget at {pout:.2f} dBm output, ", end="", flush=True)
+        figures = mode_point_at(curve, tables, pout, vdd)
+        for part in DC_PARTS:
+            emit(f"pdc_{part}_{label}_mw", figures[part])
+        emit(f"c_share_{label}_pct", figures["c_share_pct"])
+        totals[label] = figures["total"]
+    emit("pdc_difference_mw", totals["all_ab"] - totals["segmented"])
+
 
 # device voltages
 
@@ -384,6 +443,17 @@ KIT_DEVICES = tuple(stress.KIT_TERMINALS)
 
 # Pairs across the supply (decoupling, rail-tied devices) move by less than this.
 SIGNAL_SWING = 0.1
+
+
+def extreme(table, nodes, highest):
+    """Highest or lowest voltage of any of `nodes` over the record, with the node that reaches it."""
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise MeasurementError(f"the record lacks {', '.join(missing)}")
+    levels = {node: (table[f"v({node})"].max() if highest else table[f"v({node})"].min())
+              for node in sorted(nodes)}
+    node = (max if highest else min)(levels, key=levels.get)
+    return float(levels[node]), node
 
 
 def stress_bench(folder):
@@ -406,6 +476,14 @@ def stress_bench(folder):
                                                 min_swing=SIGNAL_SWING)
     print(f"worst signal device {name}, terminals {pair[0]}-{pair[1]}", flush=True)
     emit("vmax_signal_v", vmax_signal)
+
+    # find the s1 peak and the C gate trough
+    peak, node = extreme(table, ("xdut.s1_p", "xdut.s1_n"), highest=True)
+    print(f"s1 peaks on {node}", flush=True)
+    emit("s1_peak_v", peak)
+    trough, node = extreme(table, ("xdut.c_p", "xdut.c_n"), highest=False)
+    print(f"C gate trough on {node}", flush=True)
+    emit("c_gate_trough_v", trough)
 
 
 # quiescent current and leftover RF
