@@ -46,9 +46,9 @@ while state >= 0
   end
 
   * step up from the reference until the first point past compression
-  * Segmented mode takes 2 dB steps up to -12 dBm, where nothing but its
-  * back-off PAE is read, and all-AB mode fills in below the reference
-  * afterwards.
+  * Segmented mode takes 2 dB steps up to -12 dBm, where nothing but the
+  * figures at its back-off point is read, and all-AB mode fills in below the
+  * reference afterwards.
   let pin = -20
   let gain_ref = 0
   let past = 0
