@@ -50,7 +50,8 @@ XCtap tap VSS cap_cmim w=82u l=82u
 * primary halves of 3.0 nH, up from 2.4 nH, raise the tank's loss resistance
 * with omega L at Q = 10, so the driver reaches the same gate swing on less
 * current and its mirror steps down. The drains then swing further, and 3.0 nH
-* keeps the driver's CG under 3.4 V from drain to source at 3.6 V.
+* with the driver's cascode gates at 0.38 pF keeps its CG under 3.4 V from
+* drain to source at 3.6 V.
 Lpa drv_p pa_r 3.0n
 Rpa pa_r VDD 8.14
 Lpa_dc pa_r VDD 6.0n

@@ -3,7 +3,9 @@
 .subckt pa_driver in_p in_n out_p out_n VDD VSS bias_return
 
 * common-source pair, gate bias from the input balun tap
-* 144u/36f: 3 mA a side at 21 uA/um stays class A to 1.4 V on the output gates
+* 144u/36f at 1.8 mA a side (13 uA/um at tt), its Cgs part of the input
+* balun's secondary tuning. Near compression the pair runs class AB and its
+* mean current doubles.
 XMcs_p sd_p in_p VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 XMcs_n sd_n in_n VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
