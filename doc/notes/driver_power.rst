@@ -209,6 +209,12 @@ from -1.00 to -1.97 dB. ``balun`` at tt keeps every winding between 9.99 and
 signal device stays the stage's C segment (``xmc_p``, drain to gate), at
 3.55 V at tt and 3.444 V at ff_cold (3.557 V and 3.43 V on 1b4f62c).
 
+On 0e89eda, whose circuits are those of 00d0a8e, ``sweep`` reads 15.90 and
+18.12 dBm of OP1dB with 26.57 and 31.11 % at OP1dB at ss_cold and ff_cold,
+``sparam`` reads 23.28 dB at ss_cold with ``mu_min_band`` at 1.067, and at tt
+``idle`` reads 10.56 to 11.19 mA over 20 samples, ``kick`` 0.009 of
+common-mode ringing in both modes and ``enable`` 430 ns to settle.
+
 Against 1b4f62c, each change moves these terms:
 
 .. list-table::
