@@ -135,6 +135,15 @@ drain to source in every run.
      - 
      - scratch; the driver draws 2.3 mW less at compression, but OP1dB
        falls, and with 9 units S21 falls to 16.71 dB; not kept
+   * - neutralization capacitors 4.9 to 5.4 um (36 to 44 fF) and 9 units,
+       on the kept row
+     - 16.88 dB
+     - 14.34 dBm, 19.23 %
+     - 24.33 mW, 17.62 %
+     - 3.43 V
+     - scratch; with 10 units S21 at ss_hot reads 17.49 dB (18.38 dB at
+       6.0 um), but at compression the driver draws more than on the kept
+       row and the stage's C segment reaches 3.59 V at tt; not kept
 
 A first scratch run of the 3.4 nH row also rescaled the output balun's
 primary, because its edit matched both baluns' lines. It read an asymmetric
