@@ -272,6 +272,6 @@ ss_hot, and the driver's share at ss_hot (17.53 %) stays over 15 %. At ss_hot
 the driver is near its voltage limit at compression, so the tank resistance
 can't rise much further on a 3.0 V supply. A smaller share needs less current
 lost at the CS drain node or less power taken by the C gates. The neutralization
-capacitors are the largest gain lever left in the driver (0.68 dB of S21 at
+capacitors are the largest gain lever left in the driver (0.63 dB of S21 at
 ss_hot for 5.4 um), but on this stage they raise the stress at tt, so they
 wait for the stage's own revision.
