@@ -3,7 +3,9 @@
 .subckt pa_driver in_p in_n out_p out_n VDD VSS bias_return
 
 * common-source pair, gate bias from the input balun tap
-* 144u/36f: 3 mA a side at 21 uA/um stays class A to 1.4 V on the output gates
+* 144u/36f at 1.8 mA a side (13 uA/um at tt), its Cgs part of the input
+* balun's secondary tuning. Near compression the pair runs class AB and its
+* mean current doubles.
 XMcs_p sd_p in_p VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 XMcs_n sd_n in_n VSS VSS sg13_hv_nmos w=144u l=0.45u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u
 
@@ -33,9 +35,11 @@ XRl2 gcg bias_return VSS rppd w=2u l=30.55u
 XCg gcg VSS cap_cmim w=30u l=30u
 XRf_p gcg gcg_p VSS rppd w=2u l=8u
 XRf_n gcg gcg_n VSS rppd w=2u l=8u
-* 0.5 pF, against about 0.3 pF of Cgs
-XCg_p gcg_p VSS cap_cmim w=18u l=18u
-XCg_n gcg_n VSS cap_cmim w=18u l=18u
+* 0.38 pF, against about 0.3 pF of Cgs, so the gate follows about a fifth
+* of the drain swing. With 0.5 pF the CG reached 3.48 V from drain to source
+* at 3.6 V on the 3.0 nH primary.
+XCg_p gcg_p VSS cap_cmim w=16u l=16u
+XCg_n gcg_n VSS cap_cmim w=16u l=16u
 XCr ring VSS cap_cmim w=20u l=20u
 
 * estimated wire loads
