@@ -30,8 +30,8 @@ Xout ab_p ab_n c_p c_n out_p out_n s1_p s1_n s2_p s2_n gb1 gb2 ring VDD 0 pa_out
 Xbout out_p out_n RFOUT VDD 0 0 balun_output
 Xbias IREF MODE vg_driver vg_ab vg_c gb1 gb2 ring c_loop c_loop bias_return VDD 0 0 pa_bias
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD 0 pa_powerdown
-XIso2_p s2_p ring 0 isolbox l=17.68u w=38.8u
-XIso2_n s2_n ring 0 isolbox l=17.68u w=38.8u
+XIso2_p s2_p ring 0 isolbox l=17.68u w=45.44u
+XIso2_n s2_n ring 0 isolbox l=17.68u w=45.44u
 
 .option num_threads=1 method=gear reltol=1e-4
 

@@ -56,21 +56,23 @@ Lpb VDD pb_r 2.4n
 Rpb pb_r drv_n 6.51
 Lpb_dc pb_r drv_n 4.8n
 
-* class-AB secondary
-Laa ab_p aa_r 2.74n
-Raa aa_r tap_ab 7.44
-Laa_dc aa_r tap_ab 5.48n
-Lab tap_ab ab_r 2.74n
-Rab ab_r ab_n 7.44
-Lab_dc ab_r ab_n 5.48n
+* class-AB secondary, tuned with the gates of the 220u AB row
+Laa ab_p aa_r 2.055n
+Raa aa_r tap_ab 5.58
+Laa_dc aa_r tap_ab 4.11n
+Lab tap_ab ab_r 2.055n
+Rab ab_r ab_n 5.58
+Lab_dc ab_r ab_n 4.11n
 
 * class-C secondary, smaller for its lower gate capacitance
-Lca c_p ca_r 2.55n
-Rca ca_r tap_c 6.92
-Lca_dc ca_r tap_c 5.1n
-Lcb tap_c cb_r 2.55n
-Rcb cb_r c_n 6.92
-Lcb_dc cb_r c_n 5.1n
+* 1.785 nH halves take the C gate to about 1.2 V at compression, which
+* turns the 440u row on later and keeps its trough higher than 2.55 nH did
+Lca c_p ca_r 1.785n
+Rca ca_r tap_c 4.844
+Lca_dc ca_r tap_c 3.57n
+Lcb tap_c cb_r 1.785n
+Rcb cb_r c_n 4.844
+Lcb_dc cb_r c_n 3.57n
 
 * Each secondary is stacked on the primary with its halves over the
 * primary's halves, 0.7 to the half above and 0.5 to the far one, which is

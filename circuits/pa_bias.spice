@@ -19,7 +19,7 @@ XMsource_tail tail_ref mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.
 * (the follower's tail through its drain capacitance, the empty switches through the sense node),
 * and the loop pulled vg_c down.
 XMreplica_driver vg_driver vg_driver VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 2 of 36 driver fingers, 92 uA for 1.65 mA
-XMreplica_ab vg_ab vg_ab VSS_out VSS_out sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 30 AB fingers, 175 uA for 2.6 mA, which sets the gain over all-AB mode
+XMreplica_ab vg_ab vg_ab VSS_out VSS_out sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; 2 of 44 AB fingers, 175 uA for 3.85 mA, which sets the gain over all-AB mode
 
 * hold the C replica drain at the vg_ab level
 * Below threshold the replica current moves about 6 % per 100 mV of drain voltage, so its drain is cascoded

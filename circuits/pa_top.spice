@@ -19,8 +19,8 @@ Xbout out_p out_n RFOUT VDD VSS_out VSS_rf balun_output
 Xpd EN IREF vg_driver vg_ab vg_c bias_return VDD VSS_drv pa_powerdown
 
 * CG2 wells of the output stack, on the drawn stage's ports, sized as drawn
-XIso2_p s2_p ring VSS_out isolbox l=17.68u w=38.8u
-XIso2_n s2_n ring VSS_out isolbox l=17.68u w=38.8u
+XIso2_p s2_p ring VSS_out isolbox l=17.68u w=45.44u
+XIso2_n s2_n ring VSS_out isolbox l=17.68u w=45.44u
 
 * damp the supply decoupling
 * The baluns hold about 30 pF of bare MIM from VDD to VSS_out, which rings
