@@ -57,12 +57,12 @@ Rpb pb_r drv_n 6.51
 Lpb_dc pb_r drv_n 4.8n
 
 * class-AB secondary, tuned with the gates of the 220u AB row
-Laa ab_p aa_r 2.055n
-Raa aa_r tap_ab 5.58
-Laa_dc aa_r tap_ab 4.11n
-Lab tap_ab ab_r 2.055n
-Rab ab_r ab_n 5.58
-Lab_dc ab_r ab_n 4.11n
+Laa ab_p aa_r 2.192n
+Raa aa_r tap_ab 5.952
+Laa_dc aa_r tap_ab 4.384n
+Lab tap_ab ab_r 2.192n
+Rab ab_r ab_n 5.952
+Lab_dc ab_r ab_n 4.384n
 
 * class-C secondary, smaller for its lower gate capacitance
 * 1.785 nH halves take the C gate to about 1.2 V at compression, which
