@@ -57,6 +57,9 @@ Rpb pb_r drv_n 6.51
 Lpb_dc pb_r drv_n 4.8n
 
 * class-AB secondary, tuned with the gates of the 220u AB row
+* At 2.055 nH the amplifier compressed 1 dB higher in input at ss_hot and
+* 3.6 V, and the driver's common-gate device then reached 3.61 V, so the
+* halves stay at 2.192 nH.
 Laa ab_p aa_r 2.192n
 Raa aa_r tap_ab 5.952
 Laa_dc aa_r tap_ab 4.384n
@@ -65,8 +68,8 @@ Rab ab_r ab_n 5.952
 Lab_dc ab_r ab_n 4.384n
 
 * class-C secondary, smaller for its lower gate capacitance
-* 1.785 nH halves take the C gate to about 1.2 V at compression, which
-* turns the 440u row on later and keeps its trough higher than 2.55 nH did
+* 1.785 nH halves take the C gate to about 1.15 V at compression, which
+* turns the 430u row on later and keeps its trough higher than 2.55 nH did
 Lca c_p ca_r 1.785n
 Rca ca_r tap_c 4.844
 Lca_dc ca_r tap_c 3.57n

@@ -6,7 +6,7 @@
 
 * common-source segments, body at VSS
 * 220u/44f: one third of 650u, 17.5 uA/um quiescent from vg_ab
-* The row is 1.47 times the 450u it replaced, because at the ss_hot current
+* The row is 1.45 times the 450u it replaced, because at the ss_hot current
 * peak the CS devices sit in triode, and a wider row carries the same current
 * at a lower gate swing and a lower s1.
 XMab_p s1_p ab_p VSS VSS sg13_hv_nmos w=220u l=0.45u ng=44 ad=41.8p as=43.3p pd=236.72u ps=247.32u
