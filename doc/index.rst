@@ -36,4 +36,6 @@ mahsplitgate
    notes/all_ab_operating_point
    notes/signoff_on_q10_baluns
    notes/package_timestep
+   notes/driver_power
+   notes/slow_corner_output
    crossed_corners
