@@ -52,12 +52,12 @@ XCtap tap VSS cap_cmim w=82u l=82u
 * current and its mirror steps down. The drains then swing further, and 3.0 nH
 * with the driver's cascode gates at 0.38 pF keeps its CG under 3.4 V from
 * drain to source at 3.6 V.
-Lpa drv_p pa_r 3.0n
-Rpa pa_r VDD 8.14
-Lpa_dc pa_r VDD 6.0n
-Lpb VDD pb_r 3.0n
-Rpb pb_r drv_n 8.14
-Lpb_dc pb_r drv_n 6.0n
+Lpa drv_p pa_r 2.4n
+Rpa pa_r VDD 6.51
+Lpa_dc pa_r VDD 4.8n
+Lpb VDD pb_r 2.4n
+Rpb pb_r drv_n 6.51
+Lpb_dc pb_r drv_n 4.8n
 
 * class-AB secondary, tuned with the gates of the 220u AB row
 * At 2.055 nH the amplifier compressed 1 dB higher in input at ss_hot and
@@ -111,8 +111,8 @@ Xw drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD windings_interstage
 * tune with the on-state load of the C gates. The primary capacitors return
 * to VDD and the AB capacitors to their centre tap, twice the size of one
 * across the pair, because across the pair they would see twice the swing.
-XCpri_p drv_p VDD cap_cmim w=9.5u l=9.5u
-XCpri_n drv_n VDD cap_cmim w=9.5u l=9.5u
+XCpri_p drv_p VDD cap_cmim w=11.3u l=11.3u
+XCpri_n drv_n VDD cap_cmim w=11.3u l=11.3u
 XCab_p ab_p tap_ab cap_cmim w=7.8u l=7.8u
 XCab_n ab_n tap_ab cap_cmim w=7.8u l=7.8u
 
