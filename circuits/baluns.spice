@@ -47,11 +47,9 @@ XCtap tap VSS cap_cmim w=82u l=82u
 
 * interstage balun windings, driver drains to both segment gate pairs
 .subckt windings_interstage drv_p drv_n ab_p ab_n c_p c_n tap_ab tap_c VDD
-* primary halves of 3.0 nH, up from 2.4 nH, raise the tank's loss resistance
-* with omega L at Q = 10, so the driver reaches the same gate swing on less
-* current and its mirror steps down. The drains then swing further, and 3.0 nH
-* with the driver's cascode gates at 0.38 pF keeps its CG under 3.4 V from
-* drain to source at 3.6 V.
+* primary halves of 2.4 nH step the gates down from the drains
+* 3.0 nH gave 0.9 dB more gain at ss_hot, but with the wider output row the
+* driver's drains then swung far enough to put 3.63 V across its CG at 3.6 V.
 Lpa drv_p pa_r 2.4n
 Rpa pa_r VDD 6.51
 Lpa_dc pa_r VDD 4.8n

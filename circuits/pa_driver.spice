@@ -36,8 +36,8 @@ XCg gcg VSS cap_cmim w=30u l=30u
 XRf_p gcg gcg_p VSS rppd w=2u l=8u
 XRf_n gcg gcg_n VSS rppd w=2u l=8u
 * 0.38 pF, against about 0.3 pF of Cgs, so the gate follows about a fifth
-* of the drain swing. With 0.5 pF the CG reached 3.48 V from drain to source
-* at 3.6 V on the 3.0 nH primary.
+* of the drain swing and the CG keeps under 3.5 V from drain to source at
+* 3.6 V. With 0.5 pF it reached 3.48 V on a 3.0 nH primary at tt.
 XCg_p gcg_p VSS cap_cmim w=16u l=16u
 XCg_n gcg_n VSS cap_cmim w=16u l=16u
 XCr ring VSS cap_cmim w=20u l=20u
