@@ -5,7 +5,7 @@ mahsplitgate is a 2.5 GHz differential power-amplifier stage in IHP SG13G2 for
 the transmitter of an OFDM transceiver. A single-ended 50 ohm input is split by
 the input balun, amplified by a neutralized class-AB cascode driver, and passed
 through the interstage balun to the output stage. Each common-source device of
-the output stage is split into a 150 um segment biased class AB and a 300 um
+the output stage is split into a 220 um segment biased class AB and a 430 um
 segment biased just below threshold (class C), under two stacked common-gate
 devices. The lower one sits on the substrate, because its drain stays under
 3.6 V, and the upper one in an isolated p-well. The output balun combines both

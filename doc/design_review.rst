@@ -366,3 +366,119 @@ before any change was made against it.
        resistor, which Magic extracts as a node of its own and couples to
        its neighbours by about 1 fF. They stay, and are named here.
      - The extracted netlist of ``make extract``.
+
+Review of the revision for output at the slow corner
+----------------------------------------------------
+
+The plan was revised for output at ss_hot, so that the AB segment's current
+could be set for the segmentation benefit, and read again against its own
+budgets with the measured figures it quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A higher load (about 185 ohm) for output at ss_hot raises t from
+       0.77 to 0.94 with the measured C_s2 k_s2, so the drain current falls
+       and the drain power rises only 0.13 dB, while CS and CG1 sink further
+       into triode.
+     - high
+     - The load stays at 150 to 160 ohm. The output came from a wider CS
+       row at the same split instead (:doc:`notes/slow_corner_output`).
+     - ``sweep`` at ss_hot prints ``load_ohm``, ``inner_current_ratio``,
+       ``c_s2_k_s2_pf`` and the knees at OP1dB.
+   * - At tt the drains are held at their swing, so a higher load lowers the
+       in-phase current and the stage's efficiency, and PAE at compression
+       falls under the 25 % row.
+     - high
+     - No load change was made. PAE at compression at tt is held by its row.
+     - ``sweep`` at tt, row ``pae_p1db_typical``.
+   * - A later C onset lowers the C gate's trough and raises its
+       drain-to-gate voltage, while the 3.45 V row needs the trough higher.
+     - high
+     - The row is 1.47 times wider (220 um and 430 um a side), and the C
+       secondary's halves fell from 2.55 to 1.785 nH, so the C gate swings
+       about 1.2 V instead of 1.55 V. The C segment's drain-to-gate peak at
+       ss_hot and 3.6 V fell from 3.58 to about 3.2 V, and the driver's CG
+       is now the worst signal device.
+     - ``stress`` at every corner at 3.6 V prints ``vmax_signal_v`` with its
+       device and pair, ``s1_peak_v`` and ``c_gate_trough_v``; ``modes``
+       prints ``c_share_segmented_pct``.
+   * - Cutting the driver from about 8 to 5 mA for the benefit costs about
+       2 dB of gain at ss_hot, and 20 mW between the modes gives 2.5
+       points, not 3.
+     - high
+     - The driver's mirror fell by one unit only (10 units), and a larger
+       interstage primary was tried and dropped for the driver's device
+       voltage (:doc:`notes/driver_power`). The benefit came from the stage:
+       the difference between the modes rose from 10 to about 21 mW.
+     - ``modes`` prints the DC power of the stage, the driver and the bias
+       in both modes at the comparison point; ``sparam`` at ss_hot.
+   * - The CPU budget of CI assumed 90 % occupancy of 8 cores, and three
+       benches ran longer than the 15 minutes a run.
+     - medium
+     - Not changed in this revision. The bench budget of 150 CPU minutes is
+       the subject of the work on CI time.
+     - CI's wall time in the README.
+
+Measurements on the revised amplifier at ss_hot
+-----------------------------------------------
+
+These cases were measured on the amplifier with Q-10 baluns before the
+wider row. Each was reproduced with the project's own benches first (the
+sweep at ss_hot gave the same 14.28 dBm, 19.02 % and knees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - OP1dB, S21 and PAE at compression at ss_hot sat 0.28 dB, 0.81 dB and
+       1.0 point over their rows.
+     - high
+     - The wider row gives more current at the same s1. S21 at ss_hot rose
+       to 17.68 dB. OP1dB at ss_hot rose only to 14.56 dBm, because the AB
+       segment's current rose with the row and lifted the reference gain.
+     - ``sweep`` and ``sparam`` at ss_hot; the attempts in
+       :doc:`notes/slow_corner_output`.
+   * - The stage ran out of current at ss_hot: CS and CG1 at 0.30 and
+       0.17 V at the current peak, and only 22.0 of the segments' 27.8 mA
+       reached the drains.
+     - high
+     - The segment current at the ss_hot compression point rose to 31.4 mA
+       and the drain current to 23.1 mA. The wider CG devices added
+       capacitance at s1 and s2, so the inner ratio fell to 0.735, and CG1
+       stays at 0.16 V.
+     - ``sweep`` prints the knees and the loss budget at OP1dB.
+   * - The segmentation benefit was 1.55 points at tt, 1.05 at ss_hot and
+       1.80 at ff_cold, with the C segment conducting 15 dB under
+       compression.
+     - high
+     - The AB segment runs 3.85 mA a side in the wider row and the C gate
+       swings less, so the C share at the comparison point fell from 39 to
+       26 %.
+     - ``modes`` at tt, row ``segmentation_benefit``; ``make modes-corners``
+       for the other corners (:doc:`notes/segmentation_benefit`).
+   * - The C segment's drain-to-gate voltage reached 3.577 V at ss_hot and
+       3.6 V, over the 3.45 V row.
+     - high
+     - Lower C gate amplitude, as in the review line above.
+     - ``stress`` row ``device_voltage_signal``.
+   * - In the package the amplifier compressed 0.24 to 0.95 dB lower than on
+       an ideal supply, against a budget of 0.5 dB.
+     - medium
+     - No change in the package in this revision.
+     - ``package`` rows ``package_op1db_segmented`` and
+       ``package_op1db_all_ab``; :doc:`notes/package_compression`.
+   * - balance_ab read 4.87 % at tt, 7 of 20 samples over 3 %.
+     - medium
+     - The AB segment is 220 um a side, which lowers the threshold mismatch
+       by the root of its area.
+     - ``balance`` at tt over 20 samples, row ``balance_ab``.

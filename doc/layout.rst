@@ -22,12 +22,12 @@ gate buses, the common-source row with its two drain bands, and the two
 common-gate levels. The bias straps, the feed resistors and the gate
 capacitors stand in a column at each end.
 
-The AB and C segments of both sides share one common-source row of 186
-fingers: 180 active fingers, two dummy fingers at each end and two at the
+The AB and C segments of both sides share one common-source row of 266
+fingers: 260 active fingers, two dummy fingers at each end and two at the
 centre, with every dummy gate tied to VSS. The fingers come in pairs around a
 shared drain, placed at even offsets from the centre. Each segment takes
-mirrored pairs of offsets, and a segment with an odd number of pairs (AB has
-15 on each side) also takes one triple, +1, +2 and -3 on one side and the
+mirrored pairs of offsets, and a segment with an odd number of pairs (C has
+43 on each side) also takes one triple, +1, +2 and -3 on one side and the
 mirror image on the other. The centroid of every segment of both sides
 therefore lies on the centre line, so a linear gradient moves AB and C, and p
 and n, alike. The script checks every centroid and stops if one is off.
@@ -38,12 +38,12 @@ and Metal4 over the row, and a substrate tie runs along the top of the row.
 The drains rise on Metal2 to two bands on Metal3 and Metal4, s1_p below and
 s1_n above.
 
-Above the row stand CG1 and CG2 of each side, 40 fingers of 10 um each.
+Above the row stand CG1 and CG2 of each side, 50 and 48 fingers of 10 um.
 CG1 sits on the substrate with its body at VSS, because its drain stays under
 3.6 V, and a p-tap along the top of the device, joined to VSS through the
 substrate, keeps the latch-up spacing. CG2 sits in its own isolated well,
-drawn with the kit's isolbox and its ring of contacts, which measures 38.8 by
-17.68 um outside. A p-tap along the top of CG2 ties its well to its end source
+drawn with the kit's isolbox and its ring of contacts, which measures 45.44
+by 17.68 um outside. A p-tap along the top of CG2 ties its well to its end source
 strips, so the body is on the source. Each source sheet reaches down to the
 band or bus below it, and the drains rise to a bus above the device (s2, then
 out). The bands and buses are 6 um wide on Metal3 and doubled on Metal4,

@@ -334,6 +334,91 @@ device lines of the extracted netlist of 1b4f62c.
      - 3.457 V and 3.307 V at ss_hot and 3.6 V. 2.192 nH is taken in cf3b649, because each step up costs OP1dB at ss_hot (0.31 dB from 2.055 to 2.192 nH)
      - scratch copies of the stress deck at ss_hot on 7f46334
 
+Merged with the driver's changes
+--------------------------------
+
+The stage was merged with the driver's lower mirror (10 units) and its
+cascode gate capacitors of 0.38 pF. The driver's 3.0 nH interstage primary
+went back to 2.4 nH in the merge, because with the wider row it put 3.63 V on
+the driver's CG at ss_hot and 3.6 V (see the note on driver power). The
+table gives the loss budget at the ss_hot compression point of each attempt
+made on the merged circuit, from ``signoff sim signoff/mahsplitgate.toml
+sweep --corner tt,ss_hot`` and ``modes --corner tt``.
+
+.. list-table:: Attempts on the merged circuit, loss budget at ss_hot
+   :header-rows: 1
+
+   * - Figure
+     - 44186f9, taken
+     - CG1 and CG2 at 400u
+     - AB mirror at 18 units
+     - driver's cascode gates at 0.29 pF
+   * - op1db_dbm at ss_hot
+     - 14.56
+     - 14.02
+     - 14.78
+     - 14.42
+   * - pae_p1db_pct at ss_hot
+     - 18.34
+     - 18.26
+     - 18.59
+     - 18.26
+   * - op1db_dbm, pae_p1db_pct at tt
+     - 17.06, 25.15
+     - 16.69, 25.83
+     - 17.28, 25.38
+     - 16.96, 25.21
+   * - pae_backoff_gain_pts at tt
+     - 2.282
+     - not run
+     - 1.897
+     - not run
+   * - load_mw, balun_in_mw, drain_rf_mw
+     - 28.58, 37.67, 39.87
+     - 25.25, 33.27, 34.72
+     - 30.1, 39.67, 42.0
+     - 27.68, 36.48, 38.6
+   * - pdc_stage_mw, pdc_driver_mw, pdc_bias_mw
+     - 124.8, 23.96, 3.749
+     - 111.8, 20.53, 3.744
+     - 128.7, 25.53, 3.7
+     - 122.3, 22.51, 3.749
+   * - stage_efficiency_pct, driver_share_pct
+     - 30.17, 15.71
+     - 29.75, 15.08
+     - 30.81, 16.16
+     - 29.83, 15.15
+   * - segment_current_ma, drain_current_ma
+     - 31.4, 23.08
+     - 28.07, 21.34
+     - 32.4, 23.69
+     - 30.83, 22.71
+   * - inner_current_ratio, c_s2_k_s2_pf
+     - 0.735, 1.166
+     - 0.760, 1.09
+     - 0.731, 1.17
+     - 0.737, 1.165
+   * - knee_cs_v, knee_cg1_v, knee_cg2_v
+     - 0.33, 0.16, 0.43
+     - 0.33, 0.20, 0.52
+     - 0.30, 0.16, 0.42
+     - 0.36, 0.16, 0.44
+   * - load_ohm
+     - 150.1
+     - 152.7
+     - 150.1
+     - 150.2
+
+The narrower CG devices moved the inner-node term the right way (ratio 0.735
+to 0.760), but took 3.3 mA off the segment current, because CG1 and CG2 then
+need more Vgs at the peak and s1 falls. The output at ss_hot fell by 0.5 dB,
+so the wider CG devices stay. The AB mirror at 18 units (3.5 mA a side) moved
+the reference gain down and the compression point up to 14.78 dBm, but the
+benefit fell to 1.9 points, under its row. The AB current is the term that
+sets both figures, as before the wider row, and it stays at 20 units. The
+cascode gates at 0.29 pF were tried against the driver's device voltage and
+cost 0.14 dB at ss_hot.
+
 Open items
 ----------
 

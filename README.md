@@ -11,8 +11,8 @@ resistors and capacitors of the PDK, simulated in ngspice.
 
 ```
             input balun        pa_driver          interstage balun          pa_output                   output balun
-RFIN 50R ──┤ Q=10 ├── in_p/n ── CS + CG ── drv_p/n ──┤ Q=10 ├─┬─ ab_p/n ── AB 150u ─┐                   ┌─┤ Q=10 ├── RFOUT 50R
-             tap vg_driver      neutralized          two      └─ c_p/n  ── C  300u ─┴── CG1 ── CG2 ── out_p/n   tap at VDD
+RFIN 50R ──┤ Q=10 ├── in_p/n ── CS + CG ── drv_p/n ──┤ Q=10 ├─┬─ ab_p/n ── AB 220u ─┐                   ┌─┤ Q=10 ├── RFOUT 50R
+             tap vg_driver      neutralized          two      └─ c_p/n  ── C  430u ─┴── CG1 ── CG2 ── out_p/n   tap at VDD
                  ▲                                   secondaries, taps vg_ab, vg_c   (CG2 in an isolated p-well)
                  └────────────── pa_bias (replica mirrors, MODE) ◄── pa_powerdown (EN) ◄── IREF 50 uA
                                  gb1, gb2, ring: threshold-tracking cascode references ──► pa_output
