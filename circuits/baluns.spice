@@ -61,12 +61,12 @@ Lpb_dc pb_r drv_n 4.8n
 * At 2.055 nH the amplifier compressed 1 dB higher in input at ss_hot and
 * 3.6 V, and the driver's common-gate device then reached 3.61 V, so the
 * halves stay at 2.192 nH.
-Laa ab_p aa_r 2.192n
-Raa aa_r tap_ab 5.952
-Laa_dc aa_r tap_ab 4.384n
-Lab tap_ab ab_r 2.192n
-Rab ab_r ab_n 5.952
-Lab_dc ab_r ab_n 4.384n
+Laa ab_p aa_r 2.055n
+Raa aa_r tap_ab 5.58
+Laa_dc aa_r tap_ab 4.11n
+Lab tap_ab ab_r 2.055n
+Rab ab_r ab_n 5.58
+Lab_dc ab_r ab_n 4.11n
 
 * class-C secondary, smaller for its lower gate capacitance
 * 1.785 nH halves take the C gate to about 1.15 V at compression, which
