@@ -58,9 +58,10 @@ Rpb pb_r drv_n 6.51
 Lpb_dc pb_r drv_n 4.8n
 
 * class-AB secondary, tuned with the gates of the 220u AB row
-* At 2.055 nH the amplifier compressed 1 dB higher in input at ss_hot and
-* 3.6 V, and the driver's common-gate device then reached 3.61 V, so the
-* halves stay at 2.192 nH.
+* 2.055 nH halves trade 0.7 dB of gain at ss_hot for 0.3 dB of OP1dB there,
+* because the 1 dB point is taken against the gain at -20 dBm. They hold the
+* driver's common-gate device under 3.6 V only with its gate capacitors at
+* 0.38 pF (3.61 V with 0.5 pF).
 Laa ab_p aa_r 2.055n
 Raa aa_r tap_ab 5.58
 Laa_dc aa_r tap_ab 4.11n
