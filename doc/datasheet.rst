@@ -119,7 +119,7 @@ which the caption names, and the README carries the same tables.
 
 .. results table: begin
 
-Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signoff run signoff/mahsplitgate.toml`` and ``signoff run signoff/pa_output.toml`` on commit 7aca420, the runs of the README's table. The drawn output stage measures 43040 um2.
+Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signoff run signoff/mahsplitgate.toml`` and ``signoff run signoff/pa_output.toml`` on commit 913abc3, the runs of the README's table. The drawn output stage measures 52718 um2.
 
 .. list-table::
    :header-rows: 1
@@ -137,34 +137,34 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - sparam.s21_db
      - ≥ 16
      - dB
-     - 21.01
-     - 16.81
-     - 23.14
-     - 24.02
+     - 21.25
+     - 17
+     - 23.34
+     - 24.4
      - extracted
    * - op1db
      - sweep.op1db_dbm
      - ≥ 14
      - dBm
-     - 16.78
-     - 14.28
-     - 15.82
-     - 18.14
+     - 17.35
+     - 14.83
+     - 16.41
+     - 18.6
      - extracted
    * - pae_p1db
      - sweep.pae_p1db_pct
      - ≥ 18
      - %
-     - 26.42
-     - 19.02
-     - 26.23
-     - 30.82
+     - 25.37
+     - 18.64
+     - 25.42
+     - 29.23
      - extracted
    * - pae_p1db_typical
      - sweep.pae_p1db_pct
      - ≥ 25
      - %
-     - 26.42
+     - 25.37
      -  
      -  
      -  
@@ -173,16 +173,16 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - sweep.pae_backoff_pct
      - ≥ 6
      - %
-     - 13.48
-     - 9.246
-     - 12.88
-     - 15.88
+     - 13.71
+     - 9.218
+     - 12.96
+     - 16.09
      - extracted
    * - pae_backoff_typical
      - sweep.pae_backoff_pct
      - ≥ 9
      - %
-     - 13.48
+     - 13.71
      -  
      -  
      -  
@@ -191,7 +191,7 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - modes.pae_backoff_gain_pts
      - ≥ 2
      - points
-     - 1.549
+     - 2.198
      -  
      -  
      -  
@@ -212,13 +212,13 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - 1.028
      - 1.022
      - 1.022
-     - 1.038
+     - 1.037
      - extracted
    * - quiescent_current
      - idle.iq_ma
      - ≤ 25
      - mA
-     - 10.87 to 11.52 (20 samples)
+     - 12.95 to 14.02 (20 samples)
      -  
      -  
      -  
@@ -227,7 +227,7 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - tone.gain_db
      - ≥ 16
      - dB
-     - 22.2
+     - 21.72
      -  
      -  
      -  
@@ -236,16 +236,16 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - tone.gain_db
      - ≥ 16
      - dB
-     - 22.2
-     - 17.49
-     - 23.69
-     - 25.6
+     - 21.72
+     - 17.33
+     - 23.41
+     - 24.93
      - extracted
    * - model_agreement
      - model.p1db_error_db
      - ≤ 0.5
      - dB
-     - 0.1948
+     - 0.0151
      -  
      -  
      -  
@@ -254,172 +254,172 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - sparam.s11_max_db
      - ≤ -10 (stretch)
      - dB
-     - -8.744
-     - -8.265
-     - -7.785
-     - -8.713
+     - -8.923
+     - -8.486
+     - -8.007
+     - -8.858
      - extracted
    * - aclr
      - model.aclr_dbc
      - ≤ -30 (stretch)
      - dBc
-     - -30.77
-     - -29.46
-     - -30.91
-     - -28.69
+     - -32.44
+     - -29.24
+     - -32.01
+     - -31.87
      - model
    * - drain_level
      - sweep.drain_drop_mv
      - ≤ 50
      - mV
-     - -0.06543
-     - 0.08432
-     - 0.1586
-     - -0.277
+     - -0.0196
+     - 0.172
+     - 0.1302
+     - -0.3948
      - extracted
    * - idle_no_rf
      - idle.rf_residual_mv
      - ≤ 1
      - mV
      - 4.993e-05
-     - 1.887e-12
-     - 1.776e-12
-     - 4.441e-13
+     - 5.551e-13
+     - 1.443e-12
+     - 8.882e-13
      - extracted
    * - ringing_cm_segmented
      - kick.cm_ring_segmented
      - ≤ 0.1
      -  
-     - 0.009284
-     - 0.007398
-     - 0.008888
-     - 0.01074
+     - 0.009174
+     - 0.00742
+     - 0.008913
+     - 0.0106
      - extracted
    * - ringing_cm_all_ab
      - kick.cm_ring_all_ab
      - ≤ 0.1
      -  
-     - 0.009459
-     - 0.007477
-     - 0.009499
-     - 0.01114
+     - 0.009401
+     - 0.007465
+     - 0.0095
+     - 0.01113
      - extracted
    * - ringing_dm_segmented
      - kick.dm_ring_segmented
      - ≤ 0.1
      -  
-     - 9.062e-05
-     - 7.557e-05
-     - 9.77e-05
-     - 9.521e-05
+     - 9.641e-05
+     - 7.434e-05
+     - 9.346e-05
+     - 9.312e-05
      - extracted
    * - ringing_dm_all_ab
      - kick.dm_ring_all_ab
      - ≤ 0.1
      -  
-     - 6.606e-05
-     - 7.227e-05
-     - 7.271e-05
-     - 9.675e-05
+     - 7.32e-05
+     - 6.684e-05
+     - 7.022e-05
+     - 9.569e-05
      - extracted
    * - package_ringing_cm_segmented
      - package.cm_ring_segmented
      - ≤ 0.1
      -  
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.004123
+     - 0.004955
+     - 0.00425
+     - 0.005212
+     - extracted
    * - package_ringing_cm_all_ab
      - package.cm_ring_all_ab
      - ≤ 0.1
      -  
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.003873
+     - 0.003799
+     - 0.004002
+     - 0.003901
+     - extracted
    * - package_ringing_dm_segmented
      - package.dm_ring_segmented
      - ≤ 0.1
      -  
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.0002134
+     - 0.0002475
+     - 0.0001757
+     - 0.0001802
+     - extracted
    * - package_ringing_dm_all_ab
      - package.dm_ring_all_ab
      - ≤ 0.1
      -  
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.0001314
+     - 0.0001594
+     - 0.000145
+     - 0.0001064
+     - extracted
    * - package_idle_segmented
      - package.rf_residual_segmented_mv
      - ≤ 1
      - mV
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.004947
+     - 0.003176
+     - 0.005844
+     - 0.0009511
+     - extracted
    * - package_idle_all_ab
      - package.rf_residual_all_ab_mv
      - ≤ 1
      - mV
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.005412
+     - 0.0004749
+     - 0.0001708
+     - 0.001068
+     - extracted
    * - package_op1db_segmented
      - package.op1db_segmented_dbm
      - ≥ 14
      - dBm
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 16.24
+     - 14.3
+     - 15.25
+     - 17.3
+     - extracted
    * - package_op1db_all_ab
      - package.op1db_all_ab_dbm
      - ≥ 14
      - dBm
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 12.84
+     - 10.35
+     - 12.56
+     - 14.86
+     - extracted
    * - package_spur_segmented
      - package.spur_segmented_dbc
      - ≤ -40
      - dBc
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - -82.81
+     - -85.22
+     - -80.19
+     - -80.02
+     - extracted
    * - package_spur_all_ab
      - package.spur_all_ab_dbc
      - ≤ -40
      - dBc
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - -75.04
+     - -82.3
+     - -80.1
+     - -84.62
+     - extracted
    * - off_current
      - enable.off_current_ua
      - ≤ 10
      - uA
-     - 0.0008626
-     - 0.001643
-     - 0.0006439
-     - 0.001234
+     - 0.0008903
+     - 0.00187
+     - 0.000644
+     - 0.001228
      - extracted
    * - gates_off
      - enable.gate_off_mv
@@ -427,7 +427,7 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - mV
      - 6.599e-06
      - 2.306e-05
-     - 4.602e-09
+     - 4.607e-09
      - 6.567e-05
      - extracted
    * - iref_pin
@@ -443,10 +443,10 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - enable.settle_ns
      - ≤ 1000
      - ns
-     - 430.8
-     - 497.4
-     - 525.2
-     - 365.7
+     - 430
+     - 496.6
+     - 524.6
+     - 365
      - extracted
    * - winding_q_input_primary
      - balun.winding_q_input_primary
@@ -524,10 +524,10 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - loop.pm_segmented_deg
      - ≥ 45
      - degrees
-     - 66.1
-     - 68.71
-     - 66.6
-     - 63.55
+     - 65.89
+     - 68.56
+     - 66.44
+     - 63.29
      - extracted
    * - loop_margin_all_ab
      - loop.pm_all_ab_deg
@@ -542,7 +542,7 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - balance.ab_imbalance_pct
      - ≤ 3
      - %
-     - 0.3012 to 4.874 (20 samples)
+     - 0.02101 to 4.074 (20 samples)
      -  
      -  
      -  
@@ -551,7 +551,7 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - balance.c_imbalance_pct
      - ≤ 20
      - %
-     - 0.0468 to 11.33 (20 samples)
+     - 0.2785 to 15.07 (20 samples)
      -  
      -  
      -  
@@ -560,7 +560,7 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - balance.gain_db
      - ≥ 20.3
      - dB
-     - 21.68 to 22.72 (20 samples)
+     - 20.88 to 22.26 (20 samples)
      -  
      -  
      -  
@@ -569,25 +569,25 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - stress.vmax_signal_v
      - ≤ 3.45
      - V
-     - 3.557
-     - 3.577
-     - 3.258
-     - 3.43
+     - 3.37
+     - 3.49
+     - 3.408
+     - 3.475
      - extracted
    * - stability_band
      - sparam.mu_min_band
      - ≥ 1.05
      -  
-     - 1.082
-     - 1.092
-     - 1.067
-     - 1.075
+     - 1.095
+     - 1.11
+     - 1.074
+     - 1.086
      - extracted
    * - model_pae_backoff_typical
      - model.pae_backoff_segmented_pct
      - ≥ 9
      - %
-     - 13.67
+     - 13.71
      -  
      -  
      -  
@@ -609,10 +609,10 @@ Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signof
      - stage.op1db_dbm
      - ≥ 14
      - dBm
-     - 16.65
-     - 14.47
+     - 17.05
+     - 15.04
      -  
-     - 18.03
+     - 18.3
      - extracted
 
 The model bench's own figures:
@@ -630,112 +630,112 @@ The model bench's own figures:
    * - model.op1db_dbm
      - OP1dB, segmented
      - dBm
-     - 16.96
-     - 14.34
-     - 15.98
-     - 18.34
+     - 17.31
+     - 14.78
+     - 16.35
+     - 18.57
    * - model.gain_db
      - gain at -20 dBm, segmented
      - dB
-     - 22.06
-     - 17.43
-     - 23.51
-     - 25.44
+     - 21.82
+     - 17.52
+     - 23.42
+     - 24.97
    * - model.pae_p1db_segmented_pct
      - PAE at OP1dB, segmented
      - %
-     - 26.55
-     - 18.88
-     - 26.28
-     - 31.05
+     - 25.83
+     - 18.82
+     - 25.6
+     - 29.85
    * - model.pae_backoff_segmented_pct
      - PAE 6 dB under OP1dB, segmented
      - %
-     - 13.67
-     - 9.21
-     - 12.89
-     - 15.97
+     - 13.71
+     - 9.205
+     - 12.87
+     - 16.01
    * - model.op1db_all_ab_dbm
      - OP1dB, all AB
      - dBm
-     - 14.45
-     - 10.73
-     - 13.86
-     - 16.7
+     - 13.1
+     - 10.65
+     - 12.68
+     - 15.16
    * - model.pae_p1db_all_ab_pct
      - PAE at OP1dB, all AB
      - %
-     - 20.6
-     - 12.13
-     - 20.5
-     - 26.68
+     - 15.64
+     - 10.66
+     - 15.87
+     - 20.55
    * - model.pae_backoff_all_ab_pct
      - PAE 6 dB under OP1dB, all AB
      - %
-     - 7.881
-     - 4.135
-     - 7.876
-     - 10.84
+     - 4.873
+     - 3.225
+     - 5.014
+     - 6.698
    * - model.benefit_pts
      - segmented over all-AB PAE, 6 dB under the segmented OP1dB
      - points
-     - 1.329
-     - 0.9654
-     - 1.368
-     - 1.535
+     - 2.229
+     - 1.622
+     - 2.277
+     - 2.676
    * - model.aclr_dbc
      - ACLR, OFDM-like signal 6 dB under OP1dB
      - dBc
-     - -30.77
-     - -29.46
-     - -30.91
-     - -28.69
+     - -32.44
+     - -29.24
+     - -32.01
+     - -31.87
    * - model.pae_ofdm_pct
      - PAE with that signal
      - %
-     - 14.45
-     - 9.771
-     - 13.7
-     - 16.93
+     - 14.28
+     - 9.706
+     - 13.5
+     - 16.62
    * - model.noise_dbm_hz
      - output noise density, estimate from .noise
      - dBm/Hz
-     - -147
-     - -150.1
-     - -145.8
-     - -144.9
+     - -146.7
+     - -149.8
+     - -145.5
+     - -144.5
    * - model.noise_channel_dbm
      - output noise in 10 MHz, estimate from .noise
      - dBm
-     - -77.05
-     - -80.13
-     - -75.79
-     - -74.94
+     - -76.69
+     - -79.78
+     - -75.54
+     - -74.46
    * - model.noise_figure_db
      - noise figure, estimate from .noise
      - dB
-     - 5.686
-     - 5.998
-     - 5.495
-     - 5.547
+     - 5.826
+     - 6.199
+     - 5.602
+     - 5.65
    * - model.poly_share_pct
      - share of the poly resistors in the output noise
      - %
-     - 0.1217
-     - 0.1251
-     - 0.08006
-     - 0.1274
+     - 0.1893
+     - 0.1946
+     - 0.1265
+     - 0.1962
    * - model.amp_op1db_dbm
      - OP1dB of the transistor amplifier, same staircase
      - dBm
-     - 16.76
+     - 17.33
      -  
      -  
      -  
    * - model.p1db_error_db
      - model OP1dB less the transistor amplifier's, magnitude
      - dB
-     - 0.1948
+     - 0.0151
      -  
      -  
      -  
@@ -746,8 +746,8 @@ Loss budget at compression
 --------------------------
 
 The ``sweep`` bench prints where the DC power goes at OP1dB, interpolated
-between the two points around the compression input (-4.42, -2.21, -6.87 and
--6.46 dBm at tt, ss_hot, ss_cold and ff_cold). The figures below are those of
+between the two points around the compression input (-3.37, -1.50, -6.00 and
+-5.33 dBm at tt, ss_hot, ss_cold and ff_cold). The figures below are those of
 the sign-off run of the tables. RF power into the output balun comes from the
 drain voltages and the currents of its winding and tuning capacitors, the
 stack's fundamentals from the channel currents of the CS segments and of CG2,
@@ -765,141 +765,141 @@ else that the supply delivers, IREF included.
      - ff_cold
    * - power in the load
      - mW
-     - 47.7
-     - 26.83
-     - 38.19
-     - 65.2
+     - 54.3
+     - 30.44
+     - 43.75
+     - 72.46
    * - output balun loss at OP1dB
      - dB
-     - 1.177
-     - 1.198
+     - 1.179
      - 1.199
-     - 1.169
+     - 1.2
+     - 1.172
    * - RF power into the output balun
      - mW
-     - 62.55
-     - 35.36
-     - 50.33
-     - 85.33
+     - 71.23
+     - 40.12
+     - 57.67
+     - 94.92
    * - RF power from CG2's channel
      - mW
-     - 65.62
-     - 36.91
-     - 52.53
-     - 89.97
+     - 75.92
+     - 42.48
+     - 61.06
+     - 101.7
    * - DC power, total
      - mW
-     - 179.2
-     - 137.8
-     - 144.8
-     - 210.8
+     - 212.2
+     - 159.4
+     - 171.1
+     - 246.9
    * - DC power, output stage
      - mW
-     - 147.6
-     - 109.1
-     - 121.3
-     - 177
+     - 179.1
+     - 130.6
+     - 147
+     - 211.4
    * - DC power, driver
      - mW
-     - 26.8
-     - 24.98
-     - 19.74
-     - 27.74
+     - 28.32
+     - 25.12
+     - 20.34
+     - 29.47
    * - DC power, bias and references
      - mW
-     - 4.785
-     - 3.767
-     - 3.832
-     - 6.042
+     - 4.76
+     - 3.755
+     - 3.817
+     - 6.013
    * - drain efficiency of the output stage
      - %
-     - 42.38
-     - 32.4
-     - 41.5
-     - 48.21
+     - 39.76
+     - 30.72
+     - 39.24
+     - 44.89
    * - driver's share of the DC power
      - %
-     - 14.95
-     - 18.12
-     - 13.63
-     - 13.16
+     - 13.34
+     - 15.75
+     - 11.89
+     - 11.93
    * - fundamental of the CS segments, a side
      - mA
-     - 33.99
-     - 27.82
-     - 31.16
-     - 37.12
+     - 40.31
+     - 32.54
+     - 36.87
+     - 43.41
    * - fundamental at the stack's drain, a side
      - mA
-     - 28.65
-     - 22
-     - 26.24
-     - 33.47
+     - 30.97
+     - 23.83
+     - 28.58
+     - 35.54
    * - inner current ratio
      -  
-     - 0.843
-     - 0.7908
-     - 0.842
-     - 0.9017
+     - 0.7683
+     - 0.7322
+     - 0.7754
+     - 0.8188
    * - effective C_s2 k_s2
      - pF
-     - 0.8813
-     - 1.002
-     - 0.8624
-     - 0.8157
+     - 1.049
+     - 1.166
+     - 1.026
+     - 0.9866
    * - load at the intrinsic drains, differential
      - ohm
-     - 160.5
-     - 152.6
-     - 152.7
-     - 164.8
+     - 158.4
+     - 150.1
+     - 150
+     - 163.7
    * - angle of that load
      - degrees
-     - 5.054
-     - -2.226
-     - -2.47
-     - 13.07
+     - 2.397
+     - -4.732
+     - -5.005
+     - 10.42
    * - mean dissipation a side, CS segments
      - mW
-     - 13.38
-     - 10.54
-     - 11.68
-     - 15.39
+     - 16.65
+     - 13.23
+     - 14.57
+     - 19.12
    * - mean dissipation a side, CG1
      - mW
-     - 11.52
-     - 9.37
-     - 8.076
-     - 12.71
+     - 14
+     - 10.87
+     - 9.58
+     - 15.77
    * - mean dissipation a side, CG2
      - mW
-     - 13.6
-     - 14.63
-     - 12.61
-     - 11.44
+     - 17.97
+     - 17.98
+     - 16.41
+     - 15.53
    * - least Vds at the current peak, CS
      - V
-     - 0.2759
-     - 0.3013
-     - 0.2919
-     - 0.258
+     - 0.2741
+     - 0.3253
+     - 0.285
+     - 0.2606
    * - least Vds at the current peak, CG1
      - V
-     - 0.169
-     - 0.1705
-     - 0.1258
-     - 0.1674
+     - 0.1516
+     - 0.1629
+     - 0.1134
+     - 0.1449
    * - least Vds at the current peak, CG2
      - V
-     - 0.3376
-     - 0.4955
-     - 0.3235
-     - 0.2214
+     - 0.2834
+     - 0.4301
+     - 0.267
+     - 0.2305
 
-At ss_hot the stage runs out of current before it runs out of voltage: the
+At ss_hot the stage runs out of current before it runs out of voltage. The
 CS and CG1 sit in triode at the current peak while the drains swing about
-1.7 V on a 3.0 V supply, and a fifth of the CS current charges the stack's
-inner nodes. The driver's share is highest there, because the real power of
+1.8 V a side on a 3.0 V supply, and about a quarter of the CS current charges the
+stack's inner nodes. The driver's share is highest there, because the real power of
 the C gates, which the driver must supply, doubles as that segment turns on.
 
 Curves
@@ -920,7 +920,7 @@ Curves
    power. Right: PAE against output power, with each mode's OP1dB dotted.
    Written by ``scripts/plot_model.py``.
 
-Segmented mode gives up about 5 dB of small-signal gain against all-AB mode,
+Segmented mode gives up about 6 dB of small-signal gain against all-AB mode,
 and draws less quiescent current, for its efficiency in back-off. When you
 need the gain more than the efficiency, set MODE to 0 V. All-AB mode
 compresses at a lower output power, because no rising C-segment gain offsets
@@ -1069,7 +1069,7 @@ package.
 Area
 ----
 
-The drawn output stage measures 295.3 by 145.8 um (43040 um2, the
+The drawn output stage measures 361.7 by 145.8 um (52718 um2, the
 ``pa_output.area_um2`` figure of ``signoff run signoff/pa_output.toml`` in the
 run of the tables). Its floor plan is described in the layout guide, with
 its picture. The other blocks are not drawn.
@@ -1082,15 +1082,13 @@ its picture. The other blocks are not drawn.
 What was not run
 ----------------
 
-Four rows stay open in ``signoff/pending`` with their best figures: the
-segmentation benefit (1.55 points at tt against 2), the AB segment's current
-balance under mismatch (4.87 % against 3 %), the largest voltage of a moving
-device pair (3.58 V from drain to gate of the C segment at ss_hot with 3.6 V,
-against the project's 3.45 V), and the planted MODE select fault, under which
-the model bench stops instead of failing its row. The compression point in
-the package is given in the note on package compression, together with the
-all-AB mode's, which stays under 14 dBm at some corners. The input match is a
-stretch row and misses its goal, as the tables show.
+Three rows stay open in ``signoff/pending`` with their best figures: the AB
+segment's current balance under mismatch (4.07 % against 3 %), the largest
+voltage of a moving device pair (3.49 V from drain to source of the driver's
+common-gate device at ss_hot with 3.6 V, against the project's 3.45 V), and
+the all-AB mode's compression point in the package, which stays under 14 dBm
+at tt, ss_hot and ss_cold. The input match and the model's ACLR at ss_hot are
+stretch rows and miss their goals, as the tables show.
 
 The noise floor under drive is not simulated. The model is compared with the
 transistors at tt only, and has no memory: the bias network's response to the

@@ -403,7 +403,7 @@ budgets with the measured figures it quotes.
      - The row is 1.47 times wider (220 um and 430 um a side), and the C
        secondary's halves fell from 2.55 to 1.785 nH, so the C gate swings
        about 1.2 V instead of 1.55 V. The C segment's drain-to-gate peak at
-       ss_hot and 3.6 V fell from 3.58 to about 3.2 V, and the driver's CG
+       ss_hot and 3.6 V fell from 3.58 to 3.28 V, and the driver's CG
        is now the worst signal device.
      - ``stress`` at every corner at 3.6 V prints ``vmax_signal_v`` with its
        device and pair, ``s1_peak_v`` and ``c_gate_trough_v``; ``modes``
@@ -415,7 +415,7 @@ budgets with the measured figures it quotes.
      - The driver's mirror fell by one unit only (10 units), and a larger
        interstage primary was tried and dropped for the driver's device
        voltage (:doc:`notes/driver_power`). The benefit came from the stage:
-       the difference between the modes rose from 10 to about 21 mW.
+       the difference between the modes rose from 10 to 19 mW.
      - ``modes`` prints the DC power of the stage, the driver and the bias
        in both modes at the comparison point; ``sparam`` at ss_hot.
    * - The CPU budget of CI assumed 90 % occupancy of 8 cores, and three
@@ -443,18 +443,19 @@ sweep at ss_hot gave the same 14.28 dBm, 19.02 % and knees).
    * - OP1dB, S21 and PAE at compression at ss_hot sat 0.28 dB, 0.81 dB and
        1.0 point over their rows.
      - high
-     - The wider row gives more current at the same s1. S21 at ss_hot rose
-       to 17.68 dB. OP1dB at ss_hot rose only to 14.56 dBm, because the AB
-       segment's current rose with the row and lifted the reference gain.
+     - The wider row gives more current at the same s1, and the AB
+       secondary's halves set the trade between the reference gain and the
+       compression point. OP1dB at ss_hot is 14.83 dBm, S21 17.0 dB and PAE
+       at compression 18.64 %.
      - ``sweep`` and ``sparam`` at ss_hot; the attempts in
        :doc:`notes/slow_corner_output`.
    * - The stage ran out of current at ss_hot: CS and CG1 at 0.30 and
        0.17 V at the current peak, and only 22.0 of the segments' 27.8 mA
        reached the drains.
      - high
-     - The segment current at the ss_hot compression point rose to 31.4 mA
-       and the drain current to 23.1 mA. The wider CG devices added
-       capacitance at s1 and s2, so the inner ratio fell to 0.735, and CG1
+     - The segment current at the ss_hot compression point rose to 32.5 mA
+       and the drain current to 23.8 mA. The wider CG devices added
+       capacitance at s1 and s2, so the inner ratio fell to 0.732, and CG1
        stays at 0.16 V.
      - ``sweep`` prints the knees and the loss budget at OP1dB.
    * - The segmentation benefit was 1.55 points at tt, 1.05 at ss_hot and
@@ -463,7 +464,7 @@ sweep at ss_hot gave the same 14.28 dBm, 19.02 % and knees).
      - high
      - The AB segment runs 3.85 mA a side in the wider row and the C gate
        swings less, so the C share at the comparison point fell from 39 to
-       26 %.
+       29 % and the benefit at tt rose to 2.20 points.
      - ``modes`` at tt, row ``segmentation_benefit``; ``make modes-corners``
        for the other corners (:doc:`notes/segmentation_benefit`).
    * - The C segment's drain-to-gate voltage reached 3.577 V at ss_hot and
@@ -474,11 +475,15 @@ sweep at ss_hot gave the same 14.28 dBm, 19.02 % and knees).
    * - In the package the amplifier compressed 0.24 to 0.95 dB lower than on
        an ideal supply, against a budget of 0.5 dB.
      - medium
-     - No change in the package in this revision.
+     - The package row at ss_hot is held by the higher ideal-supply
+       compression point (14.30 dBm in the package). The cost of the package
+       grew to 0.53 to 1.30 dB with the wider row, and its parts are
+       measured in :doc:`notes/package_compression`.
      - ``package`` rows ``package_op1db_segmented`` and
        ``package_op1db_all_ab``; :doc:`notes/package_compression`.
    * - balance_ab read 4.87 % at tt, 7 of 20 samples over 3 %.
      - medium
      - The AB segment is 220 um a side, which lowers the threshold mismatch
-       by the root of its area.
+       by the root of its area: 4.07 %, 4 of 20 samples over 3 %. The row
+       stays open.
      - ``balance`` at tt over 20 samples, row ``balance_ab``.

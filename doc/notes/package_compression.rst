@@ -303,3 +303,77 @@ of the sign-off run of 7aca420.
 The segmented row of 14 dBm holds at every corner, by 0.04 dB at ss_hot. The
 plan's 0.5 dB is missed at tt, ss_cold and ff_cold. The all-AB row of 14 dBm
 is missed at ss_hot and ss_cold and stays in ``signoff/pending``.
+
+Compression in the package with the wider output row
+----------------------------------------------------
+
+With the output stage's row at 220 um and 430 um a side (the note on output at
+the slow corner) the package costs more than before, 0.67 dB at ss_hot
+against 0.24 dB, and on 02784da the segmented amplifier compressed at
+13.89 dBm at ss_hot, under the 14 dBm row. The AB secondary's halves at
+2.055 nH (602e2c7) raised the ideal-supply point at ss_hot by 0.27 dB and
+restored the row. The table gives the figures of ``signoff run
+signoff/mahsplitgate.toml`` on 913abc3, whose circuits are those of 602e2c7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB in the package, segmented
+     - Ideal supplies
+     - Cost of the package
+     - OP1dB in the package, all AB
+   * - tt
+     - 16.24 dBm
+     - 17.35 dBm
+     - 1.11 dB
+     - 12.84 dBm
+   * - ss_hot
+     - 14.30 dBm
+     - 14.83 dBm
+     - 0.53 dB
+     - 10.35 dBm
+   * - ss_cold
+     - 15.25 dBm
+     - 16.41 dBm
+     - 1.16 dB
+     - 12.56 dBm
+   * - ff_cold
+     - 17.30 dBm
+     - 18.60 dBm
+     - 1.30 dB
+     - 14.86 dBm
+
+To find where the package takes its share, scratch copies of the package
+deck on 02784da shortened one group of wires at a time to 0.05 nH and ran
+``signoff sim signoff/mahsplitgate.toml package`` at ss_hot (and tt for the
+first two). Nothing else changed, and the copies were not kept.
+
+.. list-table:: Segmented OP1dB in the package on 02784da, dBm
+   :header-rows: 1
+
+   * - Change in the scratch deck
+     - ss_hot
+     - tt
+   * - none
+     - 13.89
+     - 15.90
+   * - RFOUT and both VSS_rf wires at 0.05 nH
+     - 13.94
+     - 16.29
+   * - VDD and both VSS_out wires at 0.05 nH
+     - 13.75
+     - 15.78
+   * - VSS_drv, VSS_in and RFIN wires at 0.05 nH
+     - 14.19
+     - not run
+   * - board feed of 0.01 ohm instead of 0.5 ohm
+     - 14.05
+     - not run
+
+No group alone holds the cost. At ss_hot the input edge (the driver's ground
+and the input balun's reference) takes about 0.3 dB and the board feed's DC
+drop about 0.16 dB, while the output loop's wires matter only at tt. Shortening
+the supply wires lowered the compression point by a further 0.1 dB, which
+these runs do not explain. The next steps of the list
+above still apply, with the input edge first: a third VSS_drv wire.

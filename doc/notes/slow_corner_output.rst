@@ -40,7 +40,9 @@ stress bench at 3.6 V then found 3.614 V on the driver's common-gate device,
 over the 3.6 V row. The stress bench drives the amplifier at its own 1 dB
 point, which the smaller secondary moved from -1 to 0 dBm of input at
 ss_hot, and the driver's drains swing further there. Halves of 2.192 nH (0.8
-of the former) move it back to -1 dBm and give 14.46 dBm and 18.48 dB. The
+of the former) moved it back to -1 dBm and gave 14.46 dBm and 18.48 dB. With
+the driver's cascode gates at 0.38 pF, which hold its CG at 3.49 V, the
+halves went back to 2.055 nH (see Package row and the AB secondary). The
 neutralization capacitors, scaled with the CS Cgd to 7.3 um and 9.7 um,
 return about 1 dB of gain at ss_hot.
 
@@ -72,8 +74,8 @@ Sizes
      - 35 um, 1.84 pF, unchanged
      - 2.4 pF took all-AB mode's least mu under 1 at ff_cold
    * - Laa, Lab (Raa, Rab, bypass)
-     - 2.192 nH (5.952 ohm, 4.384 nH)
-     - tuned with the 220u AB gates, 0.8 of 1b4f62c, because 0.75 put the driver over 3.6 V at ss_hot
+     - 2.055 nH (5.58 ohm, 4.11 nH)
+     - tuned with the 220u AB gates, 0.75 of 1b4f62c; 0.8 held the driver's CG lower but left the package row under 14 dBm
    * - Lca, Lcb (Rca, Rcb, bypass)
      - 1.785 nH (4.844 ohm, 3.57 nH)
      - C gate at 1.16 V at the ss_hot compression point, 0.7 of 1b4f62c
@@ -419,16 +421,92 @@ sets both figures, as before the wider row, and it stays at 20 units. The
 cascode gates at 0.29 pF were tried against the driver's device voltage and
 cost 0.14 dB at ss_hot.
 
+Package row and the AB secondary
+--------------------------------
+
+The sign-off run of 02784da (the merged circuit above) met every locked row,
+but the amplifier then compressed at 13.89 dBm in the package at ss_hot,
+under the package row's 14 dBm, which 1b4f62c met at 14.04 dBm. The package
+costs 0.67 dB at ss_hot on this circuit (see the note on compression in the
+package), so the ideal-supply compression point had to rise. Three changes
+were tried, each with ``signoff sim signoff/mahsplitgate.toml sweep --corner
+ss_hot``, ``package --corner ss_hot``, ``modes --corner tt`` and ``sparam
+--corner ss_hot``.
+
+.. list-table:: Loss budget at the ss_hot compression point
+   :header-rows: 1
+
+   * - Figure
+     - AB mirror at 19 units
+     - AB halves 2.055 nH (602e2c7), taken
+     - AB halves 2.055 nH, driver mirror at 11 units
+   * - op1db_dbm, pae_p1db_pct
+     - 14.68, 18.48
+     - 14.83, 18.64
+     - 14.72, 18.53
+   * - package op1db_segmented_dbm
+     - 14.10
+     - 14.30
+     - 14.18
+   * - S21 at ss_hot
+     - not run
+     - 17.00 dB
+     - 17.49 dB
+   * - pae_backoff_gain_pts at tt
+     - 2.083
+     - 2.198
+     - 2.211
+   * - load_mw, balun_in_mw, drain_rf_mw
+     - 29.37, 38.71, 40.97
+     - 30.44, 40.12, 42.48
+     - 29.67, 39.1, 41.39
+   * - pdc_stage_mw, pdc_driver_mw, pdc_bias_mw
+     - 126.8, 24.74, 3.723
+     - 130.6, 25.12, 3.755
+     - 128.4, 24.58, 3.778
+   * - stage_efficiency_pct, driver_share_pct
+     - 30.52, 15.93
+     - 30.72, 15.75
+     - 30.45, 15.68
+   * - segment_current_ma, drain_current_ma
+     - 31.92, 23.4
+     - 32.54, 23.83
+     - 32.05, 23.52
+   * - inner_current_ratio, c_s2_k_s2_pf
+     - 0.733, 1.168
+     - 0.732, 1.166
+     - 0.734, 1.165
+   * - knee_cs_v, knee_cg1_v, knee_cg2_v
+     - 0.33, 0.16, 0.43
+     - 0.33, 0.16, 0.43
+     - 0.32, 0.16, 0.43
+
+The smaller AB secondary steps the AB gates down from the driver's drains,
+which lowers the gain at -20 dBm by 0.7 dB at ss_hot and moves the 1 dB point
+to a higher input. At the new compression point the segment current is
+1.1 mA higher and the power in the load 0.27 dB higher than on 02784da, while
+the inner-node loss and the knees stay where they were. The stress bench then compresses
+1 dB higher in input at ss_hot and 3.6 V, and the driver's CG reaches 3.49 V
+(3.471 V with 2.192 nH), under the 3.6 V row. The driver's eleventh mirror
+unit gave back 0.5 dB of S21 at ss_hot but 0.11 dB of OP1dB there and
+0.12 dB in the package, so it stays at 10 units. S21 at ss_hot (17.0 dB) now
+sits under the 17.5 dB target and OP1dB at ss_hot meets its 14.8 dBm; with
+this secondary the two targets trade against each other.
+
 Open items
 ----------
 
-OP1dB at ss_hot is 14.46 dBm against the 14.8 dBm of the plan, and PAE at
-compression is 18.29 % at ss_hot and 25.04 % at tt, against 20 % and 28 %.
-The tt figure sits 0.04 points over its 25 % row. The inner-node loss moved
-the wrong way: c_s2_k_s2 is 1.16 pF at ss_hot against the 0.36 pF budget,
-and CG1 stays under 0.3 V at the peak. The benefit is 2.41 points at tt
-against the 3 points aimed at, because the C segment still conducts 15 dB
-under compression (gain 22.96 dB at -20 dBm, 23.79 dB at -10 dBm). The
-driver's common-gate device sets the largest signal voltage at ss_hot and
-3.6 V, 3.457 V against 3.45 V, and any change that moves the stress bench's
-compression point to a higher input raises it.
+On 913abc3 (``signoff run signoff/mahsplitgate.toml``) OP1dB at ss_hot is
+14.83 dBm and meets the plan's 14.8 dBm, and 16.41 dBm at ss_cold. S21 at
+ss_hot is 17.0 dB, under the 17.5 dB target, because the same AB secondary
+sets both. PAE at compression is 18.64 % at ss_hot and 25.37 % at tt, against
+20 % and 28 %, and the tt figure sits 0.37 points over its 25 % row. The
+inner-node loss moved the wrong way: c_s2_k_s2 is 1.17 pF at ss_hot against
+the 0.36 pF budget, and CG1 stays at 0.16 V at the peak, under 0.3 V. The
+benefit is 2.20 points at tt against the 3 points aimed at, with 29 % of the
+segments' fundamental in the C segment at the comparison point. The largest
+signal voltage at 3.6 V is 3.49 V on the driver's CG at ss_hot and 3.475 V on
+CG2 at ff_cold, against 3.45 V. The next lever on the stage is the
+capacitance at s1 and s2, which the wider CG devices raised: a CG2 with less
+Cgs and well on s2 at the same current, and CG2's gate capacitors at 3.0 pF,
+which gave 0.18 dB at ss_hot but did not fit beside CG1's in the layout.

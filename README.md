@@ -30,45 +30,45 @@ Each figure below names the run that made it. Rows the design does not meet
 yet are listed, with their best figure, in `signoff/pending`.
 
 <!-- results table: begin -->
-Written by `scripts/results_table.py` from the `spec/values.csv` of `signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` on commit 7aca420. In the column "from", extracted means a transistor run with the output stage from its extracted layout and the driver, bias and power-down from their schematics, model means the behavioural model of the model bench, and schematic means the lumped baluns alone.
+Written by `scripts/results_table.py` from the `spec/values.csv` of `signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` on commit 913abc3. In the column "from", extracted means a transistor run with the output stage from its extracted layout and the driver, bias and power-down from their schematics, model means the behavioural model of the model bench, and schematic means the lumped baluns alone.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
-| gain | sparam.s21_db | ≥ 16 | dB | 21.01 | 16.81 | 23.14 | 24.02 | extracted |
-| op1db | sweep.op1db_dbm | ≥ 14 | dBm | 16.78 | 14.28 | 15.82 | 18.14 | extracted |
-| pae_p1db | sweep.pae_p1db_pct | ≥ 18 | % | 26.42 | 19.02 | 26.23 | 30.82 | extracted |
-| pae_p1db_typical | sweep.pae_p1db_pct | ≥ 25 | % | 26.42 |  |  |  | extracted |
-| pae_backoff | sweep.pae_backoff_pct | ≥ 6 | % | 13.48 | 9.246 | 12.88 | 15.88 | extracted |
-| pae_backoff_typical | sweep.pae_backoff_pct | ≥ 9 | % | 13.48 |  |  |  | extracted |
-| segmentation_benefit | modes.pae_backoff_gain_pts | ≥ 2 | points | 1.549 |  |  |  | extracted |
+| gain | sparam.s21_db | ≥ 16 | dB | 21.25 | 17 | 23.34 | 24.4 | extracted |
+| op1db | sweep.op1db_dbm | ≥ 14 | dBm | 17.35 | 14.83 | 16.41 | 18.6 | extracted |
+| pae_p1db | sweep.pae_p1db_pct | ≥ 18 | % | 25.37 | 18.64 | 25.42 | 29.23 | extracted |
+| pae_p1db_typical | sweep.pae_p1db_pct | ≥ 25 | % | 25.37 |  |  |  | extracted |
+| pae_backoff | sweep.pae_backoff_pct | ≥ 6 | % | 13.71 | 9.218 | 12.96 | 16.09 | extracted |
+| pae_backoff_typical | sweep.pae_backoff_pct | ≥ 9 | % | 13.71 |  |  |  | extracted |
+| segmentation_benefit | modes.pae_backoff_gain_pts | ≥ 2 | points | 2.198 |  |  |  | extracted |
 | device_voltage | stress.vmax_v | ≤ 3.6 | V | 3.6 | 3.6 | 3.6 | 3.6 | extracted |
-| stability | sparam.mu_min | ≥ 1 |  | 1.028 | 1.022 | 1.022 | 1.038 | extracted |
-| quiescent_current | idle.iq_ma | ≤ 25 | mA | 10.87 to 11.52 (20 samples) |  |  |  | extracted |
-| function_typical | tone.gain_db | ≥ 16 | dB | 22.2 |  |  |  | extracted |
-| function | tone.gain_db | ≥ 16 | dB | 22.2 | 17.49 | 23.69 | 25.6 | extracted |
-| model_agreement | model.p1db_error_db | ≤ 0.5 | dB | 0.1948 |  |  |  | model against extracted |
-| input_match | sparam.s11_max_db | ≤ -10 (stretch) | dB | -8.744 | -8.265 | -7.785 | -8.713 | extracted |
-| aclr | model.aclr_dbc | ≤ -30 (stretch) | dBc | -30.77 | -29.46 | -30.91 | -28.69 | model |
-| drain_level | sweep.drain_drop_mv | ≤ 50 | mV | -0.06543 | 0.08432 | 0.1586 | -0.277 | extracted |
-| idle_no_rf | idle.rf_residual_mv | ≤ 1 | mV | 4.993e-05 | 1.887e-12 | 1.776e-12 | 4.441e-13 | extracted |
-| ringing_cm_segmented | kick.cm_ring_segmented | ≤ 0.1 |  | 0.009284 | 0.007398 | 0.008888 | 0.01074 | extracted |
-| ringing_cm_all_ab | kick.cm_ring_all_ab | ≤ 0.1 |  | 0.009459 | 0.007477 | 0.009499 | 0.01114 | extracted |
-| ringing_dm_segmented | kick.dm_ring_segmented | ≤ 0.1 |  | 9.062e-05 | 7.557e-05 | 9.77e-05 | 9.521e-05 | extracted |
-| ringing_dm_all_ab | kick.dm_ring_all_ab | ≤ 0.1 |  | 6.606e-05 | 7.227e-05 | 7.271e-05 | 9.675e-05 | extracted |
-| package_ringing_cm_segmented | package.cm_ring_segmented | ≤ 0.1 |  |  |  |  |  | not run |
-| package_ringing_cm_all_ab | package.cm_ring_all_ab | ≤ 0.1 |  |  |  |  |  | not run |
-| package_ringing_dm_segmented | package.dm_ring_segmented | ≤ 0.1 |  |  |  |  |  | not run |
-| package_ringing_dm_all_ab | package.dm_ring_all_ab | ≤ 0.1 |  |  |  |  |  | not run |
-| package_idle_segmented | package.rf_residual_segmented_mv | ≤ 1 | mV |  |  |  |  | not run |
-| package_idle_all_ab | package.rf_residual_all_ab_mv | ≤ 1 | mV |  |  |  |  | not run |
-| package_op1db_segmented | package.op1db_segmented_dbm | ≥ 14 | dBm |  |  |  |  | not run |
-| package_op1db_all_ab | package.op1db_all_ab_dbm | ≥ 14 | dBm |  |  |  |  | not run |
-| package_spur_segmented | package.spur_segmented_dbc | ≤ -40 | dBc |  |  |  |  | not run |
-| package_spur_all_ab | package.spur_all_ab_dbc | ≤ -40 | dBc |  |  |  |  | not run |
-| off_current | enable.off_current_ua | ≤ 10 | uA | 0.0008626 | 0.001643 | 0.0006439 | 0.001234 | extracted |
-| gates_off | enable.gate_off_mv | ≤ 10 | mV | 6.599e-06 | 2.306e-05 | 4.602e-09 | 6.567e-05 | extracted |
+| stability | sparam.mu_min | ≥ 1 |  | 1.028 | 1.022 | 1.022 | 1.037 | extracted |
+| quiescent_current | idle.iq_ma | ≤ 25 | mA | 12.95 to 14.02 (20 samples) |  |  |  | extracted |
+| function_typical | tone.gain_db | ≥ 16 | dB | 21.72 |  |  |  | extracted |
+| function | tone.gain_db | ≥ 16 | dB | 21.72 | 17.33 | 23.41 | 24.93 | extracted |
+| model_agreement | model.p1db_error_db | ≤ 0.5 | dB | 0.0151 |  |  |  | model against extracted |
+| input_match | sparam.s11_max_db | ≤ -10 (stretch) | dB | -8.923 | -8.486 | -8.007 | -8.858 | extracted |
+| aclr | model.aclr_dbc | ≤ -30 (stretch) | dBc | -32.44 | -29.24 | -32.01 | -31.87 | model |
+| drain_level | sweep.drain_drop_mv | ≤ 50 | mV | -0.0196 | 0.172 | 0.1302 | -0.3948 | extracted |
+| idle_no_rf | idle.rf_residual_mv | ≤ 1 | mV | 4.993e-05 | 5.551e-13 | 1.443e-12 | 8.882e-13 | extracted |
+| ringing_cm_segmented | kick.cm_ring_segmented | ≤ 0.1 |  | 0.009174 | 0.00742 | 0.008913 | 0.0106 | extracted |
+| ringing_cm_all_ab | kick.cm_ring_all_ab | ≤ 0.1 |  | 0.009401 | 0.007465 | 0.0095 | 0.01113 | extracted |
+| ringing_dm_segmented | kick.dm_ring_segmented | ≤ 0.1 |  | 9.641e-05 | 7.434e-05 | 9.346e-05 | 9.312e-05 | extracted |
+| ringing_dm_all_ab | kick.dm_ring_all_ab | ≤ 0.1 |  | 7.32e-05 | 6.684e-05 | 7.022e-05 | 9.569e-05 | extracted |
+| package_ringing_cm_segmented | package.cm_ring_segmented | ≤ 0.1 |  | 0.004123 | 0.004955 | 0.00425 | 0.005212 | extracted |
+| package_ringing_cm_all_ab | package.cm_ring_all_ab | ≤ 0.1 |  | 0.003873 | 0.003799 | 0.004002 | 0.003901 | extracted |
+| package_ringing_dm_segmented | package.dm_ring_segmented | ≤ 0.1 |  | 0.0002134 | 0.0002475 | 0.0001757 | 0.0001802 | extracted |
+| package_ringing_dm_all_ab | package.dm_ring_all_ab | ≤ 0.1 |  | 0.0001314 | 0.0001594 | 0.000145 | 0.0001064 | extracted |
+| package_idle_segmented | package.rf_residual_segmented_mv | ≤ 1 | mV | 0.004947 | 0.003176 | 0.005844 | 0.0009511 | extracted |
+| package_idle_all_ab | package.rf_residual_all_ab_mv | ≤ 1 | mV | 0.005412 | 0.0004749 | 0.0001708 | 0.001068 | extracted |
+| package_op1db_segmented | package.op1db_segmented_dbm | ≥ 14 | dBm | 16.24 | 14.3 | 15.25 | 17.3 | extracted |
+| package_op1db_all_ab | package.op1db_all_ab_dbm | ≥ 14 | dBm | 12.84 | 10.35 | 12.56 | 14.86 | extracted |
+| package_spur_segmented | package.spur_segmented_dbc | ≤ -40 | dBc | -82.81 | -85.22 | -80.19 | -80.02 | extracted |
+| package_spur_all_ab | package.spur_all_ab_dbc | ≤ -40 | dBc | -75.04 | -82.3 | -80.1 | -84.62 | extracted |
+| off_current | enable.off_current_ua | ≤ 10 | uA | 0.0008903 | 0.00187 | 0.000644 | 0.001228 | extracted |
+| gates_off | enable.gate_off_mv | ≤ 10 | mV | 6.599e-06 | 2.306e-05 | 4.607e-09 | 6.567e-05 | extracted |
 | iref_pin | enable.iref_headroom_v | ≥ 0 | V | 3.293 | 2.99 | 2.993 | 3.595 | extracted |
-| enable_settling | enable.settle_ns | ≤ 1000 | ns | 430.8 | 497.4 | 525.2 | 365.7 | extracted |
+| enable_settling | enable.settle_ns | ≤ 1000 | ns | 430 | 496.6 | 524.6 | 365 | extracted |
 | winding_q_input_primary | balun.winding_q_input_primary | ≥ 9.5 and ≤ 10.5 |  | 9.996 | 9.996 | 9.996 | 9.996 | schematic |
 | winding_q_input_secondary | balun.winding_q_input_secondary | ≥ 9.5 and ≤ 10.5 |  | 10.01 | 10.01 | 10.01 | 10.01 | schematic |
 | winding_q_interstage_primary | balun.winding_q_interstage_primary | ≥ 9.5 and ≤ 10.5 |  | 10 | 10 | 10 | 10 | schematic |
@@ -77,64 +77,53 @@ Written by `scripts/results_table.py` from the `spec/values.csv` of `signoff run
 | winding_q_output_primary | balun.winding_q_output_primary | ≥ 9.5 and ≤ 10.5 |  | 9.992 | 9.992 | 9.992 | 9.992 | schematic |
 | winding_q_output_secondary | balun.winding_q_output_secondary | ≥ 9.5 and ≤ 10.5 |  | 9.996 | 9.996 | 9.996 | 9.996 | schematic |
 | balun_least_loss | balun.output_least_loss_db | ≥ 0.87 | dB | 1.149 | 1.149 | 1.149 | 1.149 | schematic |
-| loop_margin_segmented | loop.pm_segmented_deg | ≥ 45 | degrees | 66.1 | 68.71 | 66.6 | 63.55 | extracted |
+| loop_margin_segmented | loop.pm_segmented_deg | ≥ 45 | degrees | 65.89 | 68.56 | 66.44 | 63.29 | extracted |
 | loop_margin_all_ab | loop.pm_all_ab_deg | ≥ 45 | degrees | 82.13 | 83.24 | 82.39 | 80.73 | extracted |
-| balance_ab | balance.ab_imbalance_pct | ≤ 3 | % | 0.3012 to 4.874 (20 samples) |  |  |  | extracted |
-| balance_c | balance.c_imbalance_pct | ≤ 20 | % | 0.0468 to 11.33 (20 samples) |  |  |  | extracted |
-| balance_gain | balance.gain_db | ≥ 20.3 | dB | 21.68 to 22.72 (20 samples) |  |  |  | extracted |
-| device_voltage_signal | stress.vmax_signal_v | ≤ 3.45 | V | 3.557 | 3.577 | 3.258 | 3.43 | extracted |
-| stability_band | sparam.mu_min_band | ≥ 1.05 |  | 1.082 | 1.092 | 1.067 | 1.075 | extracted |
-| model_pae_backoff_typical | model.pae_backoff_segmented_pct | ≥ 9 | % | 13.67 |  |  |  | model |
+| balance_ab | balance.ab_imbalance_pct | ≤ 3 | % | 0.02101 to 4.074 (20 samples) |  |  |  | extracted |
+| balance_c | balance.c_imbalance_pct | ≤ 20 | % | 0.2785 to 15.07 (20 samples) |  |  |  | extracted |
+| balance_gain | balance.gain_db | ≥ 20.3 | dB | 20.88 to 22.26 (20 samples) |  |  |  | extracted |
+| device_voltage_signal | stress.vmax_signal_v | ≤ 3.45 | V | 3.37 | 3.49 | 3.408 | 3.475 | extracted |
+| stability_band | sparam.mu_min_band | ≥ 1.05 |  | 1.095 | 1.11 | 1.074 | 1.086 | extracted |
+| model_pae_backoff_typical | model.pae_backoff_segmented_pct | ≥ 9 | % | 13.71 |  |  |  | model |
 
 The drawn output stage alone, between its baluns:
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
-| stage_op1db | stage.op1db_dbm | ≥ 14 | dBm | 16.65 | 14.47 |  | 18.03 | extracted |
+| stage_op1db | stage.op1db_dbm | ≥ 14 | dBm | 17.05 | 15.04 |  | 18.3 | extracted |
 
 The model bench's own figures, all from the model except the transistor amplifier's OP1dB, which comes from a staircase of the extracted amplifier in the same bench at tt:
 
 | figure | meaning | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| model.op1db_dbm | OP1dB, segmented | dBm | 16.96 | 14.34 | 15.98 | 18.34 |
-| model.gain_db | gain at -20 dBm, segmented | dB | 22.06 | 17.43 | 23.51 | 25.44 |
-| model.pae_p1db_segmented_pct | PAE at OP1dB, segmented | % | 26.55 | 18.88 | 26.28 | 31.05 |
-| model.pae_backoff_segmented_pct | PAE 6 dB under OP1dB, segmented | % | 13.67 | 9.21 | 12.89 | 15.97 |
-| model.op1db_all_ab_dbm | OP1dB, all AB | dBm | 14.45 | 10.73 | 13.86 | 16.7 |
-| model.pae_p1db_all_ab_pct | PAE at OP1dB, all AB | % | 20.6 | 12.13 | 20.5 | 26.68 |
-| model.pae_backoff_all_ab_pct | PAE 6 dB under OP1dB, all AB | % | 7.881 | 4.135 | 7.876 | 10.84 |
-| model.benefit_pts | segmented over all-AB PAE, 6 dB under the segmented OP1dB | points | 1.329 | 0.9654 | 1.368 | 1.535 |
-| model.aclr_dbc | ACLR, OFDM-like signal 6 dB under OP1dB | dBc | -30.77 | -29.46 | -30.91 | -28.69 |
-| model.pae_ofdm_pct | PAE with that signal | % | 14.45 | 9.771 | 13.7 | 16.93 |
-| model.noise_dbm_hz | output noise density, estimate from .noise | dBm/Hz | -147 | -150.1 | -145.8 | -144.9 |
-| model.noise_channel_dbm | output noise in 10 MHz, estimate from .noise | dBm | -77.05 | -80.13 | -75.79 | -74.94 |
-| model.noise_figure_db | noise figure, estimate from .noise | dB | 5.686 | 5.998 | 5.495 | 5.547 |
-| model.poly_share_pct | share of the poly resistors in the output noise | % | 0.1217 | 0.1251 | 0.08006 | 0.1274 |
-| model.amp_op1db_dbm | OP1dB of the transistor amplifier, same staircase | dBm | 16.76 |  |  |  |
-| model.p1db_error_db | model OP1dB less the transistor amplifier's, magnitude | dB | 0.1948 |  |  |  |
+| model.op1db_dbm | OP1dB, segmented | dBm | 17.31 | 14.78 | 16.35 | 18.57 |
+| model.gain_db | gain at -20 dBm, segmented | dB | 21.82 | 17.52 | 23.42 | 24.97 |
+| model.pae_p1db_segmented_pct | PAE at OP1dB, segmented | % | 25.83 | 18.82 | 25.6 | 29.85 |
+| model.pae_backoff_segmented_pct | PAE 6 dB under OP1dB, segmented | % | 13.71 | 9.205 | 12.87 | 16.01 |
+| model.op1db_all_ab_dbm | OP1dB, all AB | dBm | 13.1 | 10.65 | 12.68 | 15.16 |
+| model.pae_p1db_all_ab_pct | PAE at OP1dB, all AB | % | 15.64 | 10.66 | 15.87 | 20.55 |
+| model.pae_backoff_all_ab_pct | PAE 6 dB under OP1dB, all AB | % | 4.873 | 3.225 | 5.014 | 6.698 |
+| model.benefit_pts | segmented over all-AB PAE, 6 dB under the segmented OP1dB | points | 2.229 | 1.622 | 2.277 | 2.676 |
+| model.aclr_dbc | ACLR, OFDM-like signal 6 dB under OP1dB | dBc | -32.44 | -29.24 | -32.01 | -31.87 |
+| model.pae_ofdm_pct | PAE with that signal | % | 14.28 | 9.706 | 13.5 | 16.62 |
+| model.noise_dbm_hz | output noise density, estimate from .noise | dBm/Hz | -146.7 | -149.8 | -145.5 | -144.5 |
+| model.noise_channel_dbm | output noise in 10 MHz, estimate from .noise | dBm | -76.69 | -79.78 | -75.54 | -74.46 |
+| model.noise_figure_db | noise figure, estimate from .noise | dB | 5.826 | 6.199 | 5.602 | 5.65 |
+| model.poly_share_pct | share of the poly resistors in the output noise | % | 0.1893 | 0.1946 | 0.1265 | 0.1962 |
+| model.amp_op1db_dbm | OP1dB of the transistor amplifier, same staircase | dBm | 17.33 |  |  |  |
+| model.p1db_error_db | model OP1dB less the transistor amplifier's, magnitude | dB | 0.0151 |  |  |  |
 
-Area of the drawn output stage: 43040 um2.
+Area of the drawn output stage: 52718 um2.
 <!-- results table: end -->
 
-The package bench's rows are blank above because that run stopped at ss_hot
-(a time step too small during a tone at -8 dBm). Its tones now integrate with
-trap at a 3.0 V supply and with gear above it (doc/notes/package_timestep.rst),
-and the figures of that bench, from `signoff sim signoff/mahsplitgate.toml package --corner tt,ss_hot,ss_cold,ff_cold` with the bench of the commit that writes this table, are:
+The package bench prints more than its rows. From the same run:
 
 | figure | meaning | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| package.op1db_segmented_dbm | OP1dB in the package, segmented | dBm | 16.1 | 14.04 | 15.16 | 17.19 |
-| package.op1db_all_ab_dbm | OP1dB in the package, all AB | dBm | 14.19 | 10.66 | 13.61 | 16.23 |
-| package.pae_p1db_segmented_pct | PAE at that OP1dB, segmented | % | 25.23 | 19.41 | 25.64 | 28.31 |
-| package.spur_segmented_dbc | strongest spur, segmented | dBc | -83.48 | -86.6 | -84.94 | -83.04 |
-| package.spur_all_ab_dbc | strongest spur, all AB | dBc | -71.3 | -83.65 | -79.14 | -80.82 |
-| package.cm_ring_segmented | common-mode ringing, segmented |  | 0.004138 | 0.005356 | 0.005771 | 0.005446 |
-| package.cm_ring_all_ab | common-mode ringing, all AB |  | 0.003911 | 0.005299 | 0.005649 | 0.003908 |
-| package.dm_ring_segmented | differential ringing, segmented |  | 0.0002269 | 0.0002529 | 0.0002173 | 0.0001964 |
-| package.dm_ring_all_ab | differential ringing, all AB |  | 0.000133 | 0.0001612 | 0.0001266 | 0.0001143 |
-| package.rf_residual_segmented_mv | RF left after the ramp, segmented | mV | 0.004352 | 0.002947 | 0.005581 | 0.0008088 |
-| package.rf_residual_all_ab_mv | RF left after the ramp, all AB | mV | 0.004607 | 0.0003763 | 0.0001706 | 0.0008779 |
-| package.vdd_ripple_segmented_mv | 2.5 GHz on the VDD pin at compression, segmented | mV | 38.89 | 28.16 | 35.25 | 47.05 |
+| package.gain_ref_segmented_db | gain at -20 dBm in the package, segmented | dB | 21.77 | 17.78 | 23.83 | 24.51 |
+| package.pae_p1db_segmented_pct | PAE at the package's OP1dB, segmented | % | 23.48 | 18.37 | 23.65 | 26.46 |
+| package.vdd_ripple_segmented_mv | 2.5 GHz on the VDD pin at compression, segmented | mV | 39.34 | 29.12 | 35.58 | 46.91 |
+| package.vss_rf_bounce_segmented_mv | 2.5 GHz on the VSS_rf pin at compression, segmented | mV | 117.4 | 93.41 | 104.6 | 132.9 |
 
 CI time: `.ci/run` on a clean clone of 7aca420 with an empty HOME took
 42 min 39 s on 8 cores, with a fresh-clone `make sweep` running beside it for
@@ -179,6 +168,15 @@ corner and records its back-off sweeps and a longer OFDM record:
 make model-corners   # the model bench at tt, ss_hot, ss_cold and ff_cold
 make model-record    # doc/model_corners.rst from those tables
 make plots           # the datasheet's curves from the last sign-off run
+```
+
+The modes bench carries its row at tt alone, so CI runs it there. The other
+corners run from a make target, whose figures go into the note on the
+segmentation benefit:
+
+```
+make modes-corners   # the modes bench at ss_hot, ss_cold and ff_cold
+make modes-record    # doc/notes/segmentation_benefit.rst from those runs and the last tt run
 ```
 
 The crossed corners (sf and fs at 3.3 V and 27 C, ss at 3.6 V and -20 C, ff at
