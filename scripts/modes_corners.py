@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model_corners import list_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_hot", "ss_cold", "ff_cold")
 BEGIN = ".. modes table: begin"
@@ -30,14 +32,6 @@ FIGURES = (
     ("c_share_segmented_pct", "C share of the segment current, segmented", "%"),
     ("c_share_all_ab_pct", "C share of the segment current, all AB", "%"),
 )
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
 
 
 def run_commit(folder):
