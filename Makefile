@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export KLAYOUT_PATH
 
-.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record modes-corners modes-record clean gds extract layout-plot
+.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record modes-corners modes-record touchstone clean gds extract layout-plot
 
 all: check
 
@@ -103,6 +103,15 @@ modes-record: setup
 	$(PYTHON) scripts/modes_corners.py build/signoff/mahsplitgate/spec/modes \
 	  build/signoff/mahsplitgate.sim.modes/spec/modes $(MODES_OUT)/spec/modes \
 	  doc/notes/segmentation_benefit.rst
+
+# S-parameters of both modes at every corner as Touchstone files, from the
+# sparam bench's own 0.1 to 10 GHz sweep on the extracted stage
+TOUCHSTONE_RUNS := build/signoff/mahsplitgate.touchstone
+touchstone: setup extract
+	signoff sim -j 4 --samples 0 --out $(TOUCHSTONE_RUNS) $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold \
+	  > build/touchstone.log 2>&1 ; status=$$? ; grep -v vmax build/touchstone.log | tail -n 4 ; \
+	  [ $$status -eq 0 ] || exit $$status
+	$(PYTHON) scripts/touchstone.py $(TOUCHSTONE_RUNS)/spec/sparam build/touchstone
 
 pending:
 	@cat signoff/pending

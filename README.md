@@ -125,11 +125,11 @@ The package bench prints more than its rows. From the same run:
 | package.vdd_ripple_segmented_mv | 2.5 GHz on the VDD pin at compression, segmented | mV | 39.34 | 29.12 | 35.58 | 46.91 |
 | package.vss_rf_bounce_segmented_mv | 2.5 GHz on the VSS_rf pin at compression, segmented | mV | 117.4 | 93.41 | 104.6 | 132.9 |
 
-CI time: `.ci/run` on a clean clone of 7aca420 with an empty HOME took
-42 min 39 s on 8 cores, with a fresh-clone `make sweep` running beside it for
-its first 13 minutes. That is over the 30 minutes that CI aims at. The sweep,
-modes, stress and package benches each run one 60 ns transient a power point
-at every corner, and the modes bench at tt alone takes about 20 minutes.
+CI time: `.ci/run` on a clean clone of 625e862 with an empty HOME took
+12 min 29 s on 8 cores, with 66 CPU minutes of user time, and ended with
+SIGNOFF OPEN for `signoff/mahsplitgate.toml` and SIGNOFF PASS for
+`signoff/pa_output.toml`. The same script took 42 min 39 s on a clean clone
+of 7aca420 in an earlier session, on the same benches and power points.
 
 ## Getting started
 
