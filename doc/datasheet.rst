@@ -931,6 +931,20 @@ supply or to a static pin, such as the MODE select switch, whose gate sits at
 VDD, and the bench prints 3.6 V for them. The signal path stays below it, as
 the ``stress`` logs of the same run show for the worst device of each corner.
 
+S-parameters
+------------
+
+You can get the amplifier's small-signal S-parameters as Touchstone files,
+0.1 to 10 GHz in 201 points with 50 ohm ports, in both modes at each corner
+of the tables::
+
+    make touchstone
+
+The target runs the ``sparam`` bench at tt, ss_hot, ss_cold and ff_cold on
+the extracted output stage and writes ``build/touchstone/mahsplitgate_CORNER_MODE.s2p``,
+where MODE is ``segmented`` or ``all_ab``. Port 1 is RFIN and port 2 RFOUT.
+The files are not kept in the repository, because they follow the circuits.
+
 Behavioural model
 -----------------
 

@@ -179,6 +179,13 @@ make modes-corners   # the modes bench at ss_hot, ss_cold and ff_cold
 make modes-record    # doc/notes/segmentation_benefit.rst from those runs and the last tt run
 ```
 
+Both modes' S-parameters at every corner, as Touchstone files in
+`build/touchstone/`:
+
+```
+make touchstone
+```
+
 The crossed corners (sf and fs at 3.3 V and 27 C, ss at 3.6 V and -20 C, ff at
 3.0 V and 85 C) run outside CI:
 
