@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export KLAYOUT_PATH
 
-.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record modes-corners modes-record touchstone clean gds extract layout-plot
+.PHONY: all setup test check bench sweep signoff pending readme plots crossed model-corners model-record modes-corners modes-record touchstone cpu-table clean gds extract layout-plot
 
 all: check
 
@@ -112,6 +112,11 @@ touchstone: setup extract
 	  > build/touchstone.log 2>&1 ; status=$$? ; grep -v vmax build/touchstone.log | tail -n 4 ; \
 	  [ $$status -eq 0 ] || exit $$status
 	$(PYTHON) scripts/touchstone.py $(TOUCHSTONE_RUNS)/spec/sparam build/touchstone
+
+# CPU time of every bench run of the last make check, into the README
+cpu-table: setup
+	$(PYTHON) scripts/cpu_table.py build/signoff README.md \
+	  "Written by \`make cpu-table\` from the run logs of \`make check\` on commit $$(git rev-parse --short HEAD), in CPU minutes."
 
 pending:
 	@cat signoff/pending

@@ -30,5 +30,8 @@ wrdata balance_op.txt ids_ab_p ids_ab_n ids_c_p ids_c_n gm_c_p vth_c_p gate_c
 save v(RFIN) v(RFOUT) i(Vsupply)
 tran 5p 40n 0 5p
 wrdata balance.txt v(RFIN) v(RFOUT) i(Vsupply)
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

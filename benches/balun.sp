@@ -54,5 +54,8 @@ let out_z21 = v(rfout_1)
 let out_z12 = v(outp_2) - v(outn_2)
 let out_z22 = v(rfout_2)
 wrdata balun.txt in_z11 in_z21 in_z12 in_z22 is_z11 is_z21 is_z31 is_z12 is_z22 is_z32 is_z13 is_z23 is_z33 out_z11 out_z21 out_z12 out_z22
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -27,5 +27,8 @@ option numdgt=7
 save i(Vsupply) v(VDD) v(IREF) v(EN) v(xdut.vg_driver) v(xdut.vg_ab) v(xdut.vg_c)
 tran 100p 2.2u 0 200p
 wrdata enable.txt i(Vsupply) v(VDD) v(IREF) v(EN) v(xdut.vg_driver) v(xdut.vg_ab) v(xdut.vg_c)
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

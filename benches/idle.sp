@@ -24,5 +24,8 @@ option numdgt=7
 save i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
 tran 20p 1u 0 20p
 wrdata idle.txt i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s2_p) v(xdut.xdrv.sd_p)
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -37,5 +37,8 @@ while mode >= 0
   wrdata kick_{$&mode}.txt v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s1_p) v(xdut.s1_n) v(xdut.s2_p) v(xdut.s2_n) v(xdut.xdrv.sd_p) v(xdut.xdrv.sd_n)
   let mode = mode - 1
 end
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

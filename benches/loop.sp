@@ -88,5 +88,8 @@ while state >= 0
   alter @iprobe[acmag] = 0
   let state = state - 1
 end
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

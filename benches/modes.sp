@@ -116,5 +116,8 @@ while state >= 0
   end
   let state = state - 1
 end
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

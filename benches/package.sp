@@ -140,5 +140,8 @@ while mode >= 0
   end
   let mode = mode - 1
 end
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -25,5 +25,8 @@ alterparam mode_level = 0
 reset
 sp dec 100 0.1e9 10e9
 wrdata sparam_all_ab.txt S_1_1 S_2_1 S_1_2 S_2_2
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -68,5 +68,8 @@ while pin <= 18
     end
   end
 end
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

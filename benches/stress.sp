@@ -49,5 +49,8 @@ reset
 save all
 tran 5p 60n 58.4n 5p
 wrdata stress.txt all
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -40,5 +40,8 @@ while pin <= 10
     let pin = pin + 1
   end
 end
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

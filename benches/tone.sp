@@ -22,5 +22,8 @@ echo "gm_ab_ms = $&gm_ab_ms"
 save v(RFIN) v(RFOUT) i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n)
 tran 5p 60n 0 5p
 wrdata tone.txt v(RFIN) v(RFOUT) i(Vsupply) v(xdut.in_p) v(xdut.in_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.ab_p) v(xdut.ab_n) v(xdut.c_p) v(xdut.c_n) v(xdut.out_p) v(xdut.out_n)
+
+* report the run's CPU time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

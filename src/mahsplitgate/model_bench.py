@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -391,6 +392,12 @@ def main(argv=None):
         if not corner:
             raise MeasurementError("SIGNOFF_CORNER is not set")
         run(folder.resolve(), Path.cwd(), corner, benches.supply_volts())
+
+        # report the CPU time of this command and its simulations
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        simulations = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {own.ru_utime + own.ru_stime + simulations.ru_utime + simulations.ru_stime:.1f}",
+              flush=True)
     except MeasurementError as error:
         print(f"error: model: {error}", file=sys.stderr, flush=True)
         return 1

@@ -131,6 +131,12 @@ SIGNOFF OPEN for `signoff/mahsplitgate.toml` and SIGNOFF PASS for
 `signoff/pa_output.toml`. The same script took 42 min 39 s on a clean clone
 of 7aca420 in an earlier session, on the same benches and power points.
 
+Each bench reports the CPU time of its simulations (`cpu_s` in its run log),
+and `make cpu-table` adds them up from the runs of the last `make check`:
+
+<!-- cpu table: begin -->
+<!-- cpu table: end -->
+
 ## Getting started
 
 The machine needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the
