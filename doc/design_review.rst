@@ -487,3 +487,42 @@ sweep at ss_hot gave the same 14.28 dBm, 19.02 % and knees).
        by the root of its area: 4.07 %, 4 of 20 samples over 3 %. The row
        stays open.
      - ``balance`` at tt over 20 samples, row ``balance_ab``.
+
+CI time, the model fault and the package on other wires
+-------------------------------------------------------
+
+These cases were measured on 1b4f62c, before the wider row. Each was run
+again on the circuits that the wider row left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - ``.ci/run`` took 45 min 25 s on a clean clone, about 240 CPU
+       minutes, over the 30 minutes that CI aims at.
+     - medium
+     - Every bench now prints the CPU time of its run (``cpu_s``). On this
+       machine the clean-clone run of 625e862 took 12 min 29 s with 66 CPU
+       minutes, on the same power points, record lengths and samples, so no
+       bench was shortened.
+     - The CI section of the README, with the table of ``make cpu-table``
+       from the clean-clone run.
+   * - Under the planted MODE select fault the model bench's stage staircase
+       stopped at 196 ns with a time step too small, so the fault gave no
+       value.
+     - medium
+     - On the wider row the staircase runs through under the fault, and the
+       model's back-off PAE falls to 4.88 %, under its 9 % row.
+     - ``signoff run signoff/mahsplitgate.toml``, fault
+       ``mode_select_swapped`` caught by ``model_pae_backoff_typical``.
+   * - The package bench with 1.3 nH wires, 2 nH on VDD, a coupling of 0.4
+       and 1 nH of board capacitor ESL stopped at tt during its supply kick.
+     - low
+     - On the wider row the bench runs through with those values without a
+       change to its integration, and no kick was softened. The run is
+       recorded in :doc:`notes/package_compression`.
+     - A scratch copy of the package deck with those values, outside CI.

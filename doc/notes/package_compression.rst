@@ -377,3 +377,53 @@ drop about 0.16 dB, while the output loop's wires matter only at tt. Shortening
 the supply wires lowered the compression point by a further 0.1 dB, which
 these runs do not explain. The next steps of the list
 above still apply, with the input edge first: a third VSS_drv wire.
+
+Longer wires
+------------
+
+With longer wires than the bench's own (1.3 nH on every pad, 2 nH on VDD,
+neighbours coupled by 0.4, and 1 nH of ESL on the board capacitor), the bench
+stopped on 1b4f62c at tt with a time step too small at 5 ns, on the 100 ps
+supply step of its kick. On the wider row (the circuits of 602e2c7, on
+2d19f2f) a scratch copy of ``benches/package_pins.spice`` with only those
+values changed ran through at every corner with ``signoff sim
+signoff/mahsplitgate.toml package``, with the kick, the integration and the
+search as they are. The bench's own wire values stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - OP1dB in the package, segmented (dBm)
+     - 16.54
+     - 14.50
+     - 15.15
+     - 17.08
+   * - OP1dB in the package, all AB (dBm)
+     - 13.18
+     - 10.91
+     - 12.71
+     - 15.07
+   * - common-mode ringing, segmented / all AB
+     - 0.0205 / 0.0206
+     - 0.0186 / 0.0187
+     - 0.0179 / 0.0182
+     - 0.0210 / 0.0226
+   * - differential ringing, segmented / all AB
+     - 0.00038 / 0.00024
+     - 0.00047 / 0.00031
+     - 0.00036 / 0.00023
+     - 0.00030 / 0.00019
+   * - strongest spur, segmented / all AB (dBc)
+     - -69.9 / -86.0
+     - -79.0 / -86.9
+     - -75.7 / -84.8
+     - -74.0 / -81.9
+
+Every ringing ratio stays under 0.03, against the rows' 0.1, and every spur
+under -69 dBc, against -40 dBc. With these wires the segmented amplifier
+compresses 0.2 to 0.3 dB higher than with the bench's own at tt and ss_hot, and 0.1 to 0.2 dB lower at ss_cold and ff_cold.
