@@ -6,6 +6,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from results_table import replace_between
+
 CONFIGS = ("mahsplitgate", "pa_output")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LOGS = ("run.log", "command.log")
@@ -91,13 +93,7 @@ def main(argv):
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"error: {readme} has no cpu table markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{BEGIN}\n{caption}\n\n{body}\n{END}{tail}")
+    replace_between(readme, BEGIN, END, f"{BEGIN}\n{caption}\n\n{body}\n{END}")
     print(f"wrote {len(body.splitlines()) - 3} benches into {readme}", flush=True)
     return 0
 

@@ -180,7 +180,7 @@ def main():
 def replace_between(path, begin, end, block):
     text = path.read_text()
     if begin not in text or end not in text:
-        raise SystemExit(f"error: {path} has no results table markers")
+        raise SystemExit(f"error: {path} has no {begin!r} and {end!r} markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     path.write_text(head + block + tail)
