@@ -6,7 +6,7 @@ XMreference IREF IREF VSS VSS sg13_hv_nmos w=50u l=8u ng=10 ad=9.5p as=11p pd=53
 XMsink mirror IREF VSS VSS sg13_hv_nmos w=25u l=8u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u ; half the reference, 25 uA into the PMOS diode
 XMsource_ref mirror mirror VDD VDD sg13_hv_pmos w=15u l=2u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u ; unit of 8.33 uA a finger, L = 2 um for low output conductance
 XMsource_driver vg_driver mirror VDD VDD sg13_hv_pmos w=50u l=2u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; 10 units, 83 uA; each unit is worth about 0.5 dB of S21 at ss_hot
-XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=100u l=2u ng=20 ad=19.5p as=19.5p pd=110.8u ps=110.8u ; 20 units, the 21st reaches vg_ab through the cascode reference; 30 gave ss_hot 1.6 dB more gain at -20 dBm but the same output at -2 dBm, so compression came early, and 18 left S21 under 16 dB at ss_hot
+XMsource_ab vg_ab mirror VDD VDD sg13_hv_pmos w=100u l=2u ng=20 ad=19.5p as=19.5p pd=110.8u ps=110.8u ; 20 units, the 21st reaches vg_ab through the cascode reference; 18 raised OP1dB at ss_hot by 0.22 dB but cut the benefit over all-AB mode to 1.9 points at tt
 XMsource_c loop_out mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit for the C replica
 XMsource_cascode c_cascode mirror VDD VDD sg13_hv_pmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 1 unit, same current as the cascode
 XMsource_gb1 gb1 mirror VDD VDD sg13_hv_pmos w=60u l=2u ng=12 ad=11.4p as=12.5p pd=64.6u ps=75.2u ; 12 units, 100 uA through the level shift into the tracking replica
