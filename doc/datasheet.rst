@@ -119,7 +119,7 @@ which the caption names, and the README carries the same tables.
 
 .. results table: begin
 
-Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signoff run signoff/mahsplitgate.toml`` and ``signoff run signoff/pa_output.toml`` on commit 913abc3, the runs of the README's table. The drawn output stage measures 52718 um2.
+Written by ``scripts/results_table.py`` from the ``spec/values.csv`` of ``signoff run signoff/mahsplitgate.toml`` and ``signoff run signoff/pa_output.toml`` on commit a68b1c8, the runs of the README's table. The drawn output stage measures 52718 um2.
 
 .. list-table::
    :header-rows: 1

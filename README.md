@@ -30,7 +30,7 @@ Each figure below names the run that made it. Rows the design does not meet
 yet are listed, with their best figure, in `signoff/pending`.
 
 <!-- results table: begin -->
-Written by `scripts/results_table.py` from the `spec/values.csv` of `signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` on commit 913abc3. In the column "from", extracted means a transistor run with the output stage from its extracted layout and the driver, bias and power-down from their schematics, model means the behavioural model of the model bench, and schematic means the lumped baluns alone.
+Written by `scripts/results_table.py` from the `spec/values.csv` of `signoff run signoff/mahsplitgate.toml` and `signoff run signoff/pa_output.toml` on commit a68b1c8. In the column "from", extracted means a transistor run with the output stage from its extracted layout and the driver, bias and power-down from their schematics, model means the behavioural model of the model bench, and schematic means the lumped baluns alone.
 
 | row | figure | limit | unit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -125,16 +125,38 @@ The package bench prints more than its rows. From the same run:
 | package.vdd_ripple_segmented_mv | 2.5 GHz on the VDD pin at compression, segmented | mV | 39.34 | 29.12 | 35.58 | 46.91 |
 | package.vss_rf_bounce_segmented_mv | 2.5 GHz on the VSS_rf pin at compression, segmented | mV | 117.4 | 93.41 | 104.6 | 132.9 |
 
-CI time: `.ci/run` on a clean clone of 625e862 with an empty HOME took
-12 min 29 s on 8 cores, with 66 CPU minutes of user time, and ended with
+CI time: `.ci/run` on a clean clone of a68b1c8 with an empty HOME took
+14 min 5 s on 8 cores, with 74 CPU minutes of user time, and ended with
 SIGNOFF OPEN for `signoff/mahsplitgate.toml` and SIGNOFF PASS for
-`signoff/pa_output.toml`. The same script took 42 min 39 s on a clean clone
-of 7aca420 in an earlier session, on the same benches and power points.
+`signoff/pa_output.toml`. An earlier session measured 42 min 39 s for the
+same script on a clean clone of 7aca420, whose benches have the same power
+points and record lengths; that time did not come back on this machine.
 
 Each bench reports the CPU time of its simulations (`cpu_s` in its run log),
 and `make cpu-table` adds them up from the runs of the last `make check`:
 
 <!-- cpu table: begin -->
+Written by `scripts/cpu_table.py` from the run logs of `.ci/run` on a clean clone of a68b1c8 with an empty HOME, in CPU minutes. The run took 14 min 5 s on 8 cores, with 74 CPU minutes of user time in all.
+
+| bench | tt | ss_hot | ss_cold | ff_cold | all corners |
+|---|---|---|---|---|---|
+| balance | 2.1 |  |  |  | 2.1 |
+| balun | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| enable | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
+| idle | 7.9 | 0.4 | 0.4 | 0.4 | 9.1 |
+| kick | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
+| loop | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| model | 2.0 | 1.6 | 1.4 | 1.6 | 6.7 |
+| modes | 4.9 |  |  |  | 4.9 |
+| package | 3.1 | 3.5 | 2.3 | 4.2 | 13.1 |
+| sparam | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| stage | 2.3 | 2.2 |  | 2.3 | 6.8 |
+| stress | 3.3 | 3.5 | 2.6 | 2.6 | 11.9 |
+| sweep | 3.5 | 3.5 | 2.9 | 3.6 | 13.5 |
+| tone | 0.1 | 0.1 | 0.1 | 0.1 | 0.5 |
+| fault ab_replica_doubled (sparam) | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| fault mode_select_swapped (model) | 2.0 |  |  |  | 2.0 |
+| total | 31.6 | 15.2 | 9.9 | 15.0 | 71.7 |
 <!-- cpu table: end -->
 
 ## Getting started
