@@ -506,7 +506,7 @@ again on the circuits that the wider row left.
        minutes, over the 30 minutes that CI aims at.
      - medium
      - Every bench now prints the CPU time of its run (``cpu_s``). On this
-       machine the clean-clone run of 625e862 took 12 min 29 s with 66 CPU
+       machine the clean-clone run of a68b1c8 took 14 min 5 s with 74 CPU
        minutes, on the same power points, record lengths and samples, so no
        bench was shortened.
      - The CI section of the README, with the table of ``make cpu-table``

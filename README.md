@@ -130,7 +130,7 @@ CI time: `.ci/run` on a clean clone of a68b1c8 with an empty HOME took
 SIGNOFF OPEN for `signoff/mahsplitgate.toml` and SIGNOFF PASS for
 `signoff/pa_output.toml`. An earlier session measured 42 min 39 s for the
 same script on a clean clone of 7aca420, whose benches have the same power
-points and record lengths; that time did not come back on this machine.
+points and record lengths. That time did not come back on this machine.
 
 Each bench reports the CPU time of its simulations (`cpu_s` in its run log),
 and `make cpu-table` adds them up from the runs of the last `make check`:
