@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from model_corners import list_table
+from results_table import replace_between
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("ss_hot", "ss_cold", "ff_cold")
@@ -128,14 +129,7 @@ def main():
         text += ["These corners gave no figures: " + "; ".join(missing) + ".", ""]
     text.append(END)
 
-    # write between the markers
-    body = note.read_text()
-    if BEGIN not in body or END not in body:
-        print(f"error: {note} has no modes table markers", file=sys.stderr)
-        return 1
-    head, rest = body.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    note.write_text(head + "\n".join(text) + tail)
+    replace_between(note, BEGIN, END, "\n".join(text))
     print(f"wrote {len(columns)} corners into {note}", flush=True)
     return status
 
