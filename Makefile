@@ -43,7 +43,8 @@ build/gds/pa_output.gds: layout/pa_output.py circuits/pa_output.spice
 	$(LAYOUT_PYTHON) layout/pa_output.py $@
 
 # extracted netlist of the output stage, checked for floating wells, with
-# its fingers merged so that each device is one PSP instance
+# its fingers merged so that each device is one PSP instance; the merge
+# raises each group's gate resistance, as the datasheet says
 EXTRACTED := build/extracted/pa_output_merged.spice
 extract: $(EXTRACTED)
 $(EXTRACTED): build/gds/pa_output.gds signoff/pa_output.toml scripts/check_wells.py scripts/merge_fingers.py .venv/.done

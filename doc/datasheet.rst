@@ -112,8 +112,15 @@ over 20 mismatch samples at tt.
 Each row says where its figure comes from. Extracted means a transistor run in
 which the output stage is its extracted layout (Magic's netlist with its
 parallel fingers merged) and the driver, bias generator and power-down are
-their schematics, since only the output stage is drawn. Model means the
-behavioural model described below. Schematic means the lumped baluns alone.
+their schematics, since only the output stage is drawn. The merge is not exact
+for the gate: the kit's hv NMOS model adds its gate offset resistance of 35
+ohm once to each device, whatever its number of fingers, so a merged group of
+N fingers carries N times the offset that the same fingers carry when
+extracted one by one. The gain, the noise and the all-AB figures of the tables
+are those of the merged netlist. The fingers as drawn, with far less gate
+resistance, give several dB more gain; no bench of the project simulates them
+one by one. Model means the behavioural model described below. Schematic means
+the lumped baluns alone.
 The tables are written by ``scripts/results_table.py`` from one sign-off run,
 which the caption names, and the README carries the same tables.
 
@@ -920,11 +927,13 @@ Curves
    power. Right: PAE against output power, with each mode's OP1dB dotted.
    Written by ``scripts/plot_model.py``.
 
-Segmented mode gives up about 6 dB of small-signal gain against all-AB mode,
-and draws less quiescent current, for its efficiency in back-off. When you
-need the gain more than the efficiency, set MODE to 0 V. All-AB mode
-compresses at a lower output power, because no rising C-segment gain offsets
-the compression of the AB devices.
+On the merged extracted netlist, segmented mode gives up about 6 dB of
+small-signal gain against all-AB mode, and draws less quiescent current, for
+its efficiency in back-off, and all-AB mode compresses at a lower output
+power, because no rising C-segment gain offsets the compression of the AB
+devices. With the fingers as drawn, whose gates carry far less resistance,
+the two modes' gains lie much closer. When you need the gain more than the
+efficiency, set MODE to 0 V.
 
 The largest terminal voltage at 3.6 V belongs to devices tied across the
 supply or to a static pin, such as the MODE select switch, whose gate sits at
@@ -961,13 +970,15 @@ every table at the corner it is given, in two ngspice runs:
 - the output stage between the interstage and the output balun into 50 ohm,
   fed from a 50 ohm source on each side of the interstage primary.
 
-The output stage is the extracted layout in both runs. Each run steps the
-drive up in one transient, 2 dB steps to -14 dBm and 1 dB steps above, and
-reads every table row over the last 10 cycles of its step after checking that
-the output moved less than 0.05 dB between the step's last two 2 ns windows.
-A balun's table is its voltage ratio with the load it has in the amplifier,
-so the input balun and the interstage move with drive where their load is a
-gate. The bias draws a fixed current, the mean over the stage run.
+The output stage is the merged extracted netlist of the layout in both runs,
+so the model's figures, ACLR among them, carry the merge's gate resistance.
+Each run steps the drive up in one transient, 2 dB steps to -14 dBm and 1 dB
+steps above, and reads every table row over the last 10 cycles of its step
+after checking that the output moved less than 0.05 dB between the step's last
+two 2 ns windows. A balun's table is its voltage ratio with the load it has in
+the amplifier, so the input balun and the interstage move with drive where
+their load is a gate. The bias draws a fixed current, the mean over the stage
+run.
 
 The cascade refuses an amplitude above the top of any table, and below the
 first row each block is linear with the first row's gain. The drive of each
@@ -1020,13 +1031,14 @@ Noise floor
 ngspice has no periodic noise analysis, so the output noise is an estimate
 from ``.noise`` at the bias point, with no RF drive: the C segment is off and
 the stage's gain is its small-signal gain. The model bench runs it at every
-corner on the whole extracted amplifier (without KLU) with a noiseless 50 ohm
-load, and the model table lists the density, the power in a 10 MHz channel and
-the noise figure that follows from the source resistor's share. The same run
-sums the share of the poly resistors (rppd and rhigh), which is printed so
-that you can see that they are noisy devices in it. Under drive the noise
-folds from harmonics and the C segment adds its own, so the floor at the
-compression point will be higher than this estimate.
+corner on the whole amplifier with the merged extracted netlist of the output
+stage (without KLU) and a noiseless 50 ohm load, so the estimate carries the
+merge's gate resistance too. The model table lists the density, the power in a
+10 MHz channel and the noise figure that follows from the source resistor's
+share. The same run sums the share of the poly resistors (rppd and rhigh),
+which is printed so that you can see that they are noisy devices in it. Under
+drive the noise folds from harmonics and the C segment adds its own, so the
+floor at the compression point will be higher than this estimate.
 
 Mounting the die
 ----------------

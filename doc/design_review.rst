@@ -232,11 +232,11 @@ Review of the revised plan
        nodes.
      - medium
      - Magic extracts the whole stage. The only change made to its netlist
-       merges parallel fingers with the same four nodes into one device,
-       which keeps every net and capacitor, and signoff checks that the
-       result matches the schematic and holds Magic's capacitance. Every
-       inner node is labelled, and ``make extract`` fails on a floating well
-       node.
+       merges parallel fingers with the same four nodes into one device, which
+       keeps every net and capacitor but not the fingers' gate resistance,
+       which the kit model counts once a device, and signoff checks that the
+       result matches the schematic and holds Magic's capacitance. Every inner
+       node is labelled, and ``make extract`` fails on a floating well node.
      - ``lvs`` and ``pex`` of ``signoff/pa_output.toml``; ``stage`` and every
        bench of ``signoff/mahsplitgate.toml`` on the extracted stage.
    * - Replicas, gate feeds and the C loop draw more reference current than
