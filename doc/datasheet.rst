@@ -971,14 +971,13 @@ every table at the corner it is given, in two ngspice runs:
   fed from a 50 ohm source on each side of the interstage primary.
 
 The output stage is the merged extracted netlist of the layout in both runs,
-so the model's figures, ACLR among them, carry the merge's gate resistance.
-Each run steps the drive up in one transient, 2 dB steps to -14 dBm and 1 dB
-steps above, and reads every table row over the last 10 cycles of its step
-after checking that the output moved less than 0.05 dB between the step's last
-two 2 ns windows. A balun's table is its voltage ratio with the load it has in
-the amplifier, so the input balun and the interstage move with drive where
-their load is a gate. The bias draws a fixed current, the mean over the stage
-run.
+so the model's figures, ACLR among them, are those of the merged netlist. Each
+run steps the drive up in one transient, 2 dB steps to -14 dBm and 1 dB steps
+above, and reads every table row over the last 10 cycles of its step after
+checking that the output moved less than 0.05 dB between the step's last two 2
+ns windows. A balun's table is its voltage ratio with the load it has in the
+amplifier, so the input balun and the interstage move with drive where their
+load is a gate. The bias draws a fixed current, the mean over the stage run.
 
 The cascade refuses an amplitude above the top of any table, and below the
 first row each block is linear with the first row's gain. The drive of each
@@ -1032,13 +1031,13 @@ ngspice has no periodic noise analysis, so the output noise is an estimate
 from ``.noise`` at the bias point, with no RF drive: the C segment is off and
 the stage's gain is its small-signal gain. The model bench runs it at every
 corner on the whole amplifier with the merged extracted netlist of the output
-stage (without KLU) and a noiseless 50 ohm load, so the estimate carries the
-merge's gate resistance too. The model table lists the density, the power in a
-10 MHz channel and the noise figure that follows from the source resistor's
-share. The same run sums the share of the poly resistors (rppd and rhigh),
-which is printed so that you can see that they are noisy devices in it. Under
-drive the noise folds from harmonics and the C segment adds its own, so the
-floor at the compression point will be higher than this estimate.
+stage (without KLU) and a noiseless 50 ohm load. The model table lists the
+density, the power in a 10 MHz channel and the noise figure that follows from
+the source resistor's share. The same run sums the share of the poly resistors
+(rppd and rhigh), which is printed so that you can see that they are noisy
+devices in it. Under drive the noise folds from harmonics and the C segment
+adds its own, so the floor at the compression point will be higher than this
+estimate.
 
 Mounting the die
 ----------------

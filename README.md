@@ -184,10 +184,8 @@ The output stage is drawn from its schematic's sizes, and the GDS is never
 committed. `make gds` writes `build/gds/pa_output.gds`, and `make extract`
 writes its extracted netlist, checks it for floating wells and merges its
 parallel fingers into one device each, which is the netlist that every bench
-simulates. The merge raises each group's gate resistance, because the kit's
-model counts its gate offset resistance once a device, so the gain and noise
-figures are those of the merged netlist, as the datasheet says. The layout is
-described in `doc/layout.rst`.
+simulates. The merge raises each group's gate resistance, as the datasheet
+says. The layout is described in `doc/layout.rst`.
 
 The behavioural model cascades AM-AM and AM-PM tables of the driver and the
 output stage, which the `model` bench simulates at each corner, with the
